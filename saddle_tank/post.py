@@ -1,0 +1,127 @@
+import os
+import sys
+
+import numpy as np
+
+from .measure import cycle_edges, envelope, frequency, need, settle_time, side_amplitude
+from .waves import MeasureError, read_wrdata
+
+TOP_STOP = 60e-9
+RELEASE = 10e-9
+SPAN = 8e-9
+HALF_CYCLES = 40
+TUNE_STOP = 70e-9
+TUNE_FILES = ("tune_1.dat", "tune_2.dat", "tune_3.dat")
+WINDOWS = {0.85: (32e-9, 40e-9), 0.95: (62e-9, 70e-9)}
+VDD_TOL = 5e-3
+STEP_TOL = 1e-12
+
+
+def load(run, name, ncols, stop):
+    """Columns of a wave file that covers 0 to stop."""
+    _, data = read_wrdata(os.path.join(run, name), ncols)
+    t = data[0]
+    if t[0] > STEP_TOL or t[-1] < stop - STEP_TOL:
+        raise MeasureError(f"{name}: time runs {t[0]:.4g} to {t[-1]:.4g} s, not 0 to {stop:.4g} s")
+    return data
+
+
+def tank_amplitude(t, tankp, tankn, edges):
+    """Single-ended peak: mean over both sides of cycle maximum minus cycle mean."""
+    return 0.5 * (side_amplitude(t, tankp, edges) + side_amplitude(t, tankn, edges))
+
+
+def top(run):
+    """Figures of the top bench: settling, release, LO swing, tank amplitude, frequency."""
+    t, tankp, tankn, outp, outn = load(run, "top.dat", 5, TOP_STOP)
+    tank = tankp - tankn
+    times, peaks = envelope(t, tank)
+    last = t[-1] - SPAN
+    if np.count_nonzero(times >= last) < HALF_CYCLES:
+        raise MeasureError(f"tank: {np.count_nonzero(times >= last)} half cycles in the last 8 ns, need {HALF_CYCLES}")
+    steady = peaks[times >= last].mean()
+    settle = settle_time(times, peaks, steady)
+    if settle > last:
+        raise MeasureError("tank envelope not settled before the last 8 ns")
+    if not np.any(times <= RELEASE):
+        raise MeasureError("tank: no half-cycle peak before release")
+    release = peaks[times <= RELEASE][-1]
+    w = t >= last
+    lo_times, lo_peaks = envelope(t[w], (outp - outn)[w])
+    if lo_peaks.size < HALF_CYCLES:
+        raise MeasureError(f"lo: {lo_peaks.size} half cycles in the last 8 ns, need {HALF_CYCLES}")
+    lo = lo_peaks.mean()
+    if lo_peaks.min() < 0.8 * lo:
+        raise MeasureError(f"lo: smallest peak {lo_peaks.min():.4g} V is over 20% below the mean {lo:.4g} V")
+    edges = cycle_edges(t[w], tank[w])
+    need(edges, HALF_CYCLES, "tank frequency")
+    return {
+        "settle_ns": settle * 1e9,
+        "lo_swing_v": lo,
+        "release_amp_v": release,
+        "release_ratio": release / steady,
+        "tank_amp_v": tank_amplitude(t[w], tankp[w], tankn[w], edges),
+        "freq_ghz": frequency(edges) * 1e-9,
+    }
+
+
+def tune_point(run, name):
+    """Frequency and both sides' amplitudes in each supply window of one tune file."""
+    t, tankp, tankn, vdd = load(run, name, 4, TUNE_STOP)
+    result = {}
+    for supply, (a, b) in WINDOWS.items():
+        w = (t >= a) & (t <= b)
+        if np.max(np.abs(vdd[w] - supply)) > VDD_TOL:
+            raise MeasureError(f"{name}: vdd in {a * 1e9:.0f} to {b * 1e9:.0f} ns is not {supply} V")
+        edges = cycle_edges(t[w], (tankp - tankn)[w])
+        need(edges, HALF_CYCLES, f"{name} at {supply} V")
+        sides = side_amplitude(t[w], tankp[w], edges), side_amplitude(t[w], tankn[w], edges)
+        result[supply] = frequency(edges), sides
+        print(f"{name} at {supply} V: {result[supply][0] * 1e-9:.6f} GHz, "
+              f"sides {max(sides):.4f} and {min(sides):.4f} V", file=sys.stderr)
+    return result
+
+
+def tuning(run):
+    """Figures of the tuning bench: tune range held at both supplies, pushing, amplitude range."""
+    points = [tune_point(run, name) for name in TUNE_FILES]
+    low, high = WINDOWS
+    bottoms = [min(p[s][0] for p in points) for s in WINDOWS]
+    tops = [max(p[s][0] for p in points) for s in WINDOWS]
+    pushing = max(abs(p[high][0] - p[low][0]) for p in points) / (high - low)
+    amps = [a for p in points for s in WINDOWS for a in p[s][1]]
+    return {
+        "freq_min_ghz": max(bottoms) * 1e-9,
+        "freq_max_ghz": min(tops) * 1e-9,
+        "pushing_mhz_per_v": pushing * 1e-6,
+        "amp_min_v": min(amps),
+        "amp_max_v": max(amps),
+    }
+
+
+BENCHES = {"top": top, "tuning": tuning}
+
+
+def main(args):
+    """Print one bench's figures as name = number; exit non-zero on any problem."""
+    try:
+        if len(args) != 1 or args[0] not in BENCHES:
+            raise MeasureError("usage: python3 -m saddle_tank.post top|tuning")
+        run = os.environ.get("SIGNOFF_DIR")
+        if not run:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        with np.errstate(divide="raise", invalid="raise", over="raise"):
+            figures = BENCHES[args[0]](run)
+        bad = [name for name, value in figures.items() if not np.isfinite(value)]
+        if bad:
+            raise MeasureError(f"not finite: {', '.join(bad)}")
+    except Exception as err:
+        print(f"saddle_tank.post: {type(err).__name__}: {err}".replace("=", ":"), file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,193 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*[\w.]+\s*=\s*[-+]?[\d.]", re.M)
+
+
+def post(bench, run):
+    """Run the post script of a bench on a run folder; return exit code and figures."""
+    env = dict(os.environ, SIGNOFF_DIR=str(run))
+    done = subprocess.run([sys.executable, "-m", "saddle_tank.post", bench], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+    figures = {m[0]: float(m[1]) for m in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+    return done.returncode, figures, done.stdout + done.stderr
+
+
+def failed(bench, run):
+    """Whether the post script failed loudly: non-zero exit and nothing that looks like a figure."""
+    code, _, text = post(bench, run)
+    return code != 0 and not FIGURE.search(text)
+
+
+def grid(segments, rng):
+    """Jittered time points, each segment (start, stop, step) at its own step."""
+    parts = []
+    for a, b, step in segments:
+        n = int(round((b - a) / step))
+        parts.append(a + (np.arange(n) + rng.uniform(-0.4, 0.4, n) * (np.arange(n) > 0)) * step)
+    return np.append(np.concatenate(parts), segments[-1][1])
+
+
+def write(path, names, columns):
+    """Write columns as an ngspice wrdata file with names on the first line."""
+    rows = "\n".join(" ".join(f"{v: .8e}" for v in row) for row in np.column_stack(columns))
+    path.write_text(" " + "  ".join(names) + "\n" + rows + "\n")
+
+
+def top_waves(rng, lo_ripple=0.0):
+    """Top bench waves: tank 0.31 V per side decaying from 2.5 times with 4 ns, LO 0.45 V differential peak."""
+    t = grid([(0, 60e-9, 2e-12)], rng)
+    phi = 2 * np.pi * 10.05e9 * t
+    grow = np.minimum(1e-3 * np.exp(t / 0.4e-9), 2.5)
+    size = 0.31 * np.where(t < 10e-9, grow, 1 + 1.5 * np.exp(-(t - 10e-9) / 4e-9))
+    noise = lambda: rng.normal(0, 0.5e-3, t.size)
+    tankp = 0.905 + size * np.cos(phi) + 0.01 * np.cos(2 * phi) + noise()
+    tankn = 0.900 - size * np.cos(phi) + 0.01 * np.cos(2 * phi) + noise()
+    lo = 0.225 * (1 + lo_ripple * np.cos(2 * np.pi * 0.3e9 * t))
+    outp = 0.5 + lo * np.cos(phi - 0.3) + noise()
+    outn = 0.5 - lo * np.cos(phi - 0.3) + noise()
+    return t, tankp, tankn, outp, outn
+
+
+TOP_NAMES = ["time", "v(tankp)", "v(tankn)", "v(outp)", "v(outn)"]
+
+
+@pytest.fixture(scope="module")
+def top_run(tmp_path_factory):
+    run = tmp_path_factory.mktemp("top")
+    write(run / "top.dat", TOP_NAMES, top_waves(np.random.default_rng(11)))
+    return run
+
+
+def test_top_figures(top_run):
+    code, fig, text = post("top", top_run)
+    assert code == 0, text
+    # the 5 mV differential offset holds every other half-cycle peak out of the band a little longer
+    assert fig["settle_ns"] == pytest.approx(10 + 4 * np.log(1.5 / (0.1 - 0.005 / 0.62)), abs=0.12)
+    assert fig["lo_swing_v"] == pytest.approx(0.45, rel=0.01)
+    assert fig["release_amp_v"] == pytest.approx(2 * 2.5 * 0.31, rel=0.01)
+    assert fig["release_ratio"] == pytest.approx(2.5, rel=0.01)
+    assert fig["tank_amp_v"] == pytest.approx(0.31 + 0.01, abs=2e-3)
+    assert fig["freq_ghz"] == pytest.approx(10.05, abs=1e-3)
+
+
+def test_top_fails_on_unsteady_lo(tmp_path):
+    write(tmp_path / "top.dat", TOP_NAMES, top_waves(np.random.default_rng(12), lo_ripple=0.3))
+    assert failed("top", tmp_path)
+
+
+def test_top_fails_when_never_settled(tmp_path):
+    t, tankp, tankn, outp, outn = top_waves(np.random.default_rng(13))
+    beat = 1 + 0.3 * np.cos(2 * np.pi * 0.2e9 * t)
+    write(tmp_path / "top.dat", TOP_NAMES, (t, 0.9 + (tankp - 0.9) * beat, 0.9 + (tankn - 0.9) * beat, outp, outn))
+    assert failed("top", tmp_path)
+
+
+def test_top_fails_when_settled_only_in_last_window(tmp_path):
+    t, tankp, tankn, outp, outn = top_waves(np.random.default_rng(16))
+    late = np.where(t < 55e-9, 1.25, 1.0)
+    write(tmp_path / "top.dat", TOP_NAMES, (t, 0.9 + (tankp - 0.9) * late, 0.9 + (tankn - 0.9) * late, outp, outn))
+    assert failed("top", tmp_path)
+
+
+def test_top_fails_on_wrong_column_count(tmp_path):
+    write(tmp_path / "top.dat", TOP_NAMES[:4], top_waves(np.random.default_rng(14))[:4])
+    assert failed("top", tmp_path)
+
+
+def test_top_fails_on_short_run(tmp_path):
+    columns = top_waves(np.random.default_rng(15))
+    keep = columns[0] < 50e-9
+    write(tmp_path / "top.dat", TOP_NAMES, [c[keep] for c in columns])
+    assert failed("top", tmp_path)
+
+
+def tune_waves(rng, freqs, amps):
+    """A tune file: freqs (low, high supply) in Hz and amps ((p, n) low, (p, n) high) per side."""
+    t = grid([(0, 31e-9, 10e-12), (31e-9, 41e-9, 2e-12), (41e-9, 61e-9, 10e-12), (61e-9, 70e-9, 2e-12)], rng)
+    vdd = np.interp(t, [0, 40e-9, 41e-9, 70e-9], [0.85, 0.85, 0.95, 0.95])
+    late = t > 50e-9
+    phi = 2 * np.pi * (freqs[0] * np.minimum(t, 50e-9) + freqs[1] * np.maximum(t - 50e-9, 0))
+    ap = np.where(late, amps[1][0], amps[0][0])
+    an = np.where(late, amps[1][1], amps[0][1])
+    tankp = vdd + 0.004 + (ap - 0.01) * np.cos(phi) + 0.01 * np.cos(2 * phi) + rng.normal(0, 0.5e-3, t.size)
+    tankn = vdd - (an - 0.01) * np.cos(phi) + 0.01 * np.cos(2 * phi) + rng.normal(0, 0.5e-3, t.size)
+    return t, tankp, tankn, vdd
+
+
+TUNE_NAMES = ["time", "v(tankp)", "v(tankn)", "v(vdd)"]
+# freqs in GHz per tune point (0.85 V, 0.95 V); amps in V per tune point ((p, n) at 0.85 V, (p, n) at 0.95 V)
+FALLING = {
+    "freqs": [(10.50, 10.52), (10.00, 10.01), (9.60, 9.65)],
+    "amps": [((0.27, 0.31), (0.32, 0.30)), ((0.31, 0.30), (0.32, 0.33)), ((0.30, 0.31), (0.31, 0.36))],
+    "figures": {"freq_min_ghz": 9.65, "freq_max_ghz": 10.50, "pushing_mhz_per_v": 500,
+                "amp_min_v": 0.27, "amp_max_v": 0.36},
+}
+RISING = {
+    "freqs": [(9.70, 9.66), (10.10, 10.09), (10.63, 10.64)],
+    "amps": [((0.31, 0.30), (0.35, 0.31)), ((0.31, 0.30), (0.32, 0.33)), ((0.30, 0.31), (0.31, 0.28))],
+    "figures": {"freq_min_ghz": 9.70, "freq_max_ghz": 10.63, "pushing_mhz_per_v": 400,
+                "amp_min_v": 0.28, "amp_max_v": 0.35},
+}
+
+
+def tune_run(run, case, seed):
+    """Write the three tune files of a case into run."""
+    rng = np.random.default_rng(seed)
+    for i, (f, a) in enumerate(zip(case["freqs"], case["amps"]), start=1):
+        write(run / f"tune_{i}.dat", TUNE_NAMES, tune_waves(rng, [g * 1e9 for g in f], a))
+    return run
+
+
+@pytest.mark.parametrize("case", [FALLING, RISING], ids=["falling", "rising"])
+def test_tuning_figures(tmp_path, case):
+    code, fig, text = post("tuning", tune_run(tmp_path, case, 21))
+    assert code == 0, text
+    want = case["figures"]
+    assert fig["freq_min_ghz"] == pytest.approx(want["freq_min_ghz"], abs=1e-3)
+    assert fig["freq_max_ghz"] == pytest.approx(want["freq_max_ghz"], abs=1e-3)
+    assert fig["pushing_mhz_per_v"] == pytest.approx(want["pushing_mhz_per_v"], abs=10)
+    assert fig["amp_min_v"] == pytest.approx(want["amp_min_v"], abs=2e-3)
+    assert fig["amp_max_v"] == pytest.approx(want["amp_max_v"], abs=2e-3)
+
+
+@pytest.fixture
+def good_tuning(tmp_path):
+    return tune_run(tmp_path, FALLING, 22)
+
+
+def test_tuning_fails_on_missing_file(good_tuning):
+    (good_tuning / "tune_2.dat").unlink()
+    assert failed("tuning", good_tuning)
+
+
+def test_tuning_fails_on_garbled_line(good_tuning):
+    lines = (good_tuning / "tune_3.dat").read_text().splitlines()
+    lines[500] = lines[500].replace("e-", "e-x", 1)
+    (good_tuning / "tune_3.dat").write_text("\n".join(lines) + "\n")
+    assert failed("tuning", good_tuning)
+
+
+def test_tuning_fails_on_time_going_back(good_tuning):
+    lines = (good_tuning / "tune_1.dat").read_text().splitlines()
+    lines[700], lines[701] = lines[701], lines[700]
+    (good_tuning / "tune_1.dat").write_text("\n".join(lines) + "\n")
+    assert failed("tuning", good_tuning)
+
+
+def test_tuning_fails_on_wrong_supply(tmp_path):
+    t, tankp, tankn, vdd = tune_waves(np.random.default_rng(23), [10e9, 10e9], ((0.3, 0.3), (0.3, 0.3)))
+    for i in (1, 2, 3):
+        write(tmp_path / f"tune_{i}.dat", TUNE_NAMES, (t, tankp, tankn, vdd + 0.01 * (i == 2)))
+    assert failed("tuning", tmp_path)
+
+
+def test_unknown_bench_fails(tmp_path):
+    assert failed("nokit", tmp_path)
