@@ -1,5 +1,6 @@
 comparator bench: decisions against the expected bit at the end of each cycle
-.option method=gear reltol=1e-4
+* rshunt: the sampling nodes float at the operating point
+.option method=gear reltol=1e-4 rshunt=1e12
 
 vdd VDDD 0 {vddd}
 vclk ck0 0 pulse(0 {vddd} 5n 50p 50p 4.95n 10n)
@@ -12,8 +13,9 @@ chold DET 0 2p
 
 * decisions, one a cycle; rising edges at 5n + 10n*k
 * inputs for decision k change 2.5 ns after edge k-1, SEL 0.3 ns after it
+* CMP is read 0.15 ns before edge k+1
 * d = (DET - REP) - (REFx - REF_COM)
-*  0 t=5n d=+200 mV sel=0 exp=1 far
+*  0 t=5n d=+200 mV sel=0 warm-up, not checked (no sample before the first edge)
 *  1 t=15n d=-400 mV sel=1 exp=0 far
 *  2 t=25n d=+10 mV sel=0 exp=1 +10m
 *  3 t=35n d=-10 mV sel=0 exp=0 -10m
@@ -63,25 +65,30 @@ set num_threads=1
 save v(CMP) v(VDDD)
 tran 10p 226n
 meas tran vsup find v(VDDD) at=1n
-compose tchk values 14.85e-9 24.85e-9 34.85e-9 44.85e-9 54.85e-9 64.85e-9 74.85e-9 84.85e-9 94.85e-9 104.85e-9 114.85e-9 124.85e-9 134.85e-9 144.85e-9 154.85e-9 164.85e-9 174.85e-9 184.85e-9 194.85e-9 204.85e-9 214.85e-9 224.85e-9
-compose expb values 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 0 1 1
+compose tchk values 24.85e-9 34.85e-9 44.85e-9 54.85e-9 64.85e-9 74.85e-9 84.85e-9 94.85e-9 104.85e-9 114.85e-9 124.85e-9 134.85e-9 144.85e-9 154.85e-9 164.85e-9 174.85e-9 184.85e-9 194.85e-9 204.85e-9 214.85e-9 224.85e-9
+compose expb values 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 0 1 1
 let nerr = 0
 let nbad = 0
+let nchk = 0
 let i = 0
-while i < length(tchk)
+while i lt length(tchk)
   let tk = tchk[i]
   let c = -99
   meas tran c find v(CMP) at=$&tk
-  if c < -1
+  if c lt -1
     let nbad = nbad + 1
   end
-  let bit = c > vsup/2
+  let bit = c gt vsup/2
   if bit ne expb[i]
     let nerr = nerr + 1
   end
+  let nchk = nchk + 1
   let i = i + 1
 end
-if nbad > 0
+if nchk ne length(tchk)
+  let nbad = nbad + 1
+end
+if nbad gt 0
   echo measure failed $&nbad times
   quit 1
 end

@@ -29,7 +29,7 @@ xo3 VBIAS enb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xo4 VBN enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * replica of the pair device, pair density at class-ab bias
 xp3 VBIAS vp VDDD VDDD sg13_lv_pmos w=16u l=1u ng=8
-xm1 VBIAS VBIAS VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
+xm1 VBIAS VBIAS VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xc1 VBIAS VSS cap_cmim w=8u l=8u
 * vbn reference, 20 ua in w=2u l=0.5u
 xp4 VBN vp VDDD VDDD sg13_lv_pmos w=16u l=1u ng=8

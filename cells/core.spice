@@ -9,11 +9,11 @@ xcg2 TANKP g2 cap_cmim w=11.5u l=11.5u
 xrg1 g1 VBIAS VSS rhigh w=0.5u l=1.8u b=0
 xrg2 g2 VBIAS VSS rhigh w=0.5u l=1.8u b=0
 * start-up switches, gates to vdd in 0.2 ns
-xs1 g1 HOLDB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-xs2 g2 HOLDB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-* varactor coupling, 2.9 pf, twice the varactor maximum
-xcv1 TANKP v1 cap_cmim w=44u l=44u
-xcv2 TANKN v2 cap_cmim w=44u l=44u
+xs1 g1 HOLDB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xs2 g2 HOLDB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* varactor coupling, 2.8 pf, twice the varactor maximum
+xcv1 TANKP v1 cap_cmim w=43u l=43u
+xcv2 TANKN v2 cap_cmim w=43u l=43u
 * varactor gates to vss, 2 k
 xrv1 v1 VSS VSS rhigh w=0.5u l=0.7u b=0
 xrv2 v2 VSS VSS rhigh w=0.5u l=0.7u b=0
@@ -22,7 +22,8 @@ xva v1 VTUNE v2 VSS sg13_hv_svaricap l=0.8u w=9.74u Nx=10
 xvb v1 VTUNE v2 VSS sg13_hv_svaricap l=0.8u w=9.74u Nx=10
 xvc v1 VTUNE v2 VSS sg13_hv_svaricap l=0.8u w=9.74u Nx=10
 xvd v1 VTUNE v2 VSS sg13_hv_svaricap l=0.8u w=9.74u Nx=10
-xve v1 VTUNE v2 VSS sg13_hv_svaricap l=0.8u w=9.74u Nx=10
+* trimmed for 10 ghz at mid tune
+xve v1 VTUNE v2 VSS sg13_hv_svaricap l=0.8u w=9.74u Nx=8
 * wire, estimated, drop once drawn
 cwp TANKP VSS 20f
 cwn TANKN VSS 20f

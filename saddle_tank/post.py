@@ -15,6 +15,7 @@ TUNE_FILES = ("tune_1.dat", "tune_2.dat", "tune_3.dat")
 WINDOWS = {0.85: (32e-9, 40e-9), 0.95: (62e-9, 70e-9)}
 VDD_TOL = 5e-3
 STEP_TOL = 1e-12
+STEADY = 0.8
 
 
 def load(run, name, ncols, stop):
@@ -73,6 +74,9 @@ def tune_point(run, name):
         w = (t >= a) & (t <= b)
         if np.max(np.abs(vdd[w] - supply)) > VDD_TOL:
             raise MeasureError(f"{name}: vdd in {a * 1e9:.0f} to {b * 1e9:.0f} ns is not {supply} V")
+        _, peaks = envelope(t[w], (tankp - tankn)[w])
+        if peaks.size == 0 or peaks.min() < STEADY * peaks.mean():
+            raise MeasureError(f"{name} at {supply} V: envelope not steady, no class-B frequency")
         edges = cycle_edges(t[w], (tankp - tankn)[w])
         need(edges, HALF_CYCLES, f"{name} at {supply} V")
         sides = side_amplitude(t[w], tankp[w], edges), side_amplitude(t[w], tankn[w], edges)

@@ -189,5 +189,12 @@ def test_tuning_fails_on_wrong_supply(tmp_path):
     assert failed("tuning", tmp_path)
 
 
+def test_tuning_fails_on_dying_tune_point(good_tuning):
+    t, tankp, tankn, vdd = tune_waves(np.random.default_rng(24), [9.2e9, 9.2e9], ((0.3, 0.3), (0.3, 0.3)))
+    ring = np.exp(-t / 3e-9)
+    write(good_tuning / "tune_1.dat", TUNE_NAMES, (t, vdd + (tankp - vdd) * ring, vdd + (tankn - vdd) * ring, vdd))
+    assert failed("tuning", good_tuning)
+
+
 def test_unknown_bench_fails(tmp_path):
     assert failed("nokit", tmp_path)

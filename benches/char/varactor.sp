@@ -1,0 +1,57 @@
+varactor branch c-v and q at 10 ghz, and loaded tank q at mid tune
+.param vt=0.45 vb=0
+vt vtune 0 {vt}
+* branch alone: coupling caps, svaricaps and bias as in the core
+xcv1 p v1 cap_cmim w=43u l=43u
+xcv2 n v2 cap_cmim w=43u l=43u
+xrv1 v1 0 0 rhigh w=0.5u l=0.7u b=0
+xrv2 v2 0 0 rhigh w=0.5u l=0.7u b=0
+xva v1 vtune v2 0 sg13_hv_svaricap l=0.8u w=9.74u Nx=10
+xvb v1 vtune v2 0 sg13_hv_svaricap l=0.8u w=9.74u Nx=10
+xvc v1 vtune v2 0 sg13_hv_svaricap l=0.8u w=9.74u Nx=10
+xvd v1 vtune v2 0 sg13_hv_svaricap l=0.8u w=9.74u Nx=10
+xve v1 vtune v2 0 sg13_hv_svaricap l=0.8u w=9.74u Nx=8
+vp p 0 dc 0.9 ac 0.5
+vn n 0 dc 0.9 ac -0.5
+* whole tank with the pair at rest for loaded q
+vdd vdd 0 0.9
+vb vbias 0 {vb}
+vh holdb 0 0.9
+xl tankp tankn vdd tank_inductor
+xc tankp tankn vbias holdb vtune vdd 0 core
+xbuf vdd vddd 0 tankp tankn outp outn vbn buffer
+xdet vdd 0 tankp tankn det rep vbn detector
+vddd vddd 0 1.2
+xvbn vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+ivbn vddd vbn 20u
+xlp outp 0 cap_cmim w=4.47u l=4.47u
+xln outn 0 cap_cmim w=4.47u l=4.47u
+iac 0 tankp dc 0 ac 0.5
+iacn tankn 0 dc 0 ac 0.5
+.control
+set num_threads=1
+foreach v 0.1 0.2 0.3 0.45 0.6 0.7 0.8
+  alterparam vt=$v
+  reset
+  ac lin 1 10g 10g
+  let y = -i(vp)
+  let c_ff = imag(y) / (2 * pi * 1e10) * 1e15
+  let q = imag(y) / real(y)
+  echo "vtune $v: branch_cdiff_ff = $&c_ff branch_q = $&q"
+end
+foreach v 0.1 0.45 0.8
+  alterparam vt=$v
+  reset
+  ac lin 2001 8g 12g
+  let z = v(tankp) - v(tankn)
+  let zm = mag(z)
+  meas ac zpk max zm
+  meas ac f0 max_at zm
+  let ph = cph(z)
+  let dph = deriv(ph)
+  meas ac slope find dph at=f0
+  let ql = -f0 * slope / 2
+  echo "vtune $v: f0_ghz = $&f0 rp_ohm = $&zpk loaded_q = $&ql"
+end
+.endc
+.end

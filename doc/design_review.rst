@@ -1,0 +1,112 @@
+Design review table
+===================
+
+Findings of the plan review ("saddle_tank design review of the plan") and of the
+second review, with the case that fails, the fix taken and the test or run that
+covers it. "Built" means the test exists and runs in CI; "named" means it is
+still to come and stands in signoff/pending.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 30 24
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - DR1
+     - serious
+     - start-up switch on VBIAS: gates climb through a 3 to 4.6 ns RC while the
+       1 mV disturbance rings down, so the release amplitude can be too small
+     - PMOS start-up switches from VDD to each gate (cells/core.spice, xs1, xs2),
+       EN raised with the initial condition, gate RC 1.25 ns at tt
+     - top bench, settle_ns, release_amp_v and release_ratio at every corner (built)
+   * - DR2
+     - serious
+     - core current budgeted at 1.4 mA, power over 4 mW
+     - core current and loaded Q measured; class-B budget 2.8 mA
+     - power row at tt (built); loaded Q from the model bench (named)
+   * - DR3
+     - serious
+     - at VGS equal to threshold the tail-less pair swings toward VDD/(1+k),
+       which follows VDD
+     - amplitude set by replica overdrive; measured in the first cut, see
+       Design notes, "Amplitude against bias and supply"
+     - tuning bench amplitude rows and pushing row (built), peak device
+       voltages in the top bench (built)
+   * - DR4
+     - serious
+     - two-pair StrongARM compares at two common modes; REP near threshold
+       scales the trip point
+     - switched-capacitor front end on VDDD, one input pair
+       (cells/comparator.spice)
+     - comparator bench with REP at 0.25 and 0.65 V (built); test_mode row (named)
+   * - DR5
+     - serious
+     - test-mode transient and CI time over the 30 minute run limit
+     - one 170 ns test-mode transient, VDD stepped inside each tuning
+       transient, CPU time measured per bench
+     - CPU table in Design notes (built); CI time of the whole run (built)
+   * - DR6
+     - serious
+     - equal-density replica follower: 14% nonlinearity, fails at ff_hot
+     - tank followers share one sink equal to the replica's, 4 um2 gates
+       (cells/detector.spice)
+     - detector_tracking row, ten samples at three corners (built)
+   * - DR7
+     - moderate
+     - coupling cap half the varactor: MIM corner dominates the tune margin
+     - coupling cap at least twice the varactor's largest capacitance
+     - tuning bench at every corner (built); crossing runs (named)
+   * - DR8
+     - moderate
+     - buffer gate at the tank DC level clips at ss_cold
+     - buffer gates AC-coupled through cap_cmim, bias from VDDD through rhigh
+       (cells/buffer.spice)
+     - function_corners row (built)
+   * - DR9
+     - moderate
+     - hold swing near VDD stresses LV devices; THOLD held by a stopped clock
+     - class-B top of 0.36 V, HOLD at most 1 us, TEST_CLK required in test
+       mode
+     - peak_vgs_v, peak_vgd_v, peak_vds_v of the top bench (built); datasheet (named)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - case
+     - finding
+     - resolution
+     - test or run
+   * - 1
+     - top and tuning run on the schematic core, so rows binding on the
+       extracted core can pass before wiring is added
+     - top and tuning will instantiate the extracted core once drawn;
+       settling, amplitude, tune and pushing rows stay pending until then
+     - still open, listed in signoff/pending (drawn_core)
+   * - 2
+     - a synchronous sequencer reset leaves THOLD at its power-up value with
+       TEST_CLK stopped, holding the gates at VDD
+     - rule for the sequencer: reset asserted asynchronously by TEST_EN low,
+       released through two flops on TEST_CLK; the Icarus test checks THOLD low
+       before any clock edge
+     - not built yet, listed in signoff/pending (sequencer)
+   * - 3
+     - buffer gates resting at VDDD put the follower source above its drain at
+       VDD 0.85 V and VDDD 1.32 V
+     - follower gates one replica VGS above VDD/2, bias fed from VDDD
+       (cells/buffer.spice)
+     - row lo_swing_ff_low_vdd: top bench at ff_hot with VDD 0.85 V (built)
+   * - 4
+     - tune-range figures took the best supply
+     - range found per supply; freq_min_ghz is the highest per-supply bottom,
+       freq_max_ghz the lowest per-supply top (saddle_tank/post.py)
+     - pytest cases in both orders (built); tuning bench (built)
