@@ -1,7 +1,7 @@
 saddle_tank top, start-up and class b at mid tune
 .include $ROOT/cells/saddle_tank.spice
 .param vtune=0.45
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 vss vss 0 0
@@ -25,6 +25,9 @@ xdut vdd vddd vss en hold vtune outp outn tclk thold sel cmp ref_lo ref_hi ref_c
 xlp outp vss cap_cmim w=4.47u l=4.47u
 xln outn vss cap_cmim w=4.47u l=4.47u
 .ic v(xdut.tankp)={vdd+0.0005} v(xdut.tankn)={vdd-0.0005}
+* comparator top plates and mid level float with TEST_CLK stopped, and its output latch holds;
+* started here so the operating point is not a metastable latch
+.ic v(xdut.xcmp.inp)={vddd/2} v(xdut.xcmp.inn)={vddd/2} v(xdut.xcmp.vcm)={vddd/2} v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)={vddd}
 .control
 set num_threads=1
 save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(xdut.xcore.g1) v(xdut.xcore.g2) v(vdd) v(vddd) i(vdd) i(vddd) v(xdut.vbias)

@@ -1,7 +1,7 @@
 saddle_tank tuning, three tune points, vdd stepped 0.85 to 0.95 v
 .include $ROOT/cells/saddle_tank.spice
 .param vtune=0.1
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 vdd vdd 0 pwl(0 0.85 40n 0.85 41n 0.95)
 vddd vddd 0 {vddd}
 vss vss 0 0
@@ -23,6 +23,9 @@ xdut vdd vddd vss en hold vtune outp outn tclk thold sel cmp ref_lo ref_hi ref_c
 xlp outp vss cap_cmim w=4.47u l=4.47u
 xln outn vss cap_cmim w=4.47u l=4.47u
 .ic v(xdut.tankp)=0.8505 v(xdut.tankn)=0.8495
+* comparator top plates and mid level float with TEST_CLK stopped, and its output latch holds;
+* started here so the operating point is not a metastable latch
+.ic v(xdut.xcmp.inp)={vddd/2} v(xdut.xcmp.inn)={vddd/2} v(xdut.xcmp.vcm)={vddd/2} v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)={vddd}
 .control
 set num_threads=1
 set wr_singlescale

@@ -26,6 +26,7 @@ xvbn vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 ivbn vddd vbn 20u
 xlp outp 0 cap_cmim w=4.47u l=4.47u
 xln outn 0 cap_cmim w=4.47u l=4.47u
+* 0.5 a differential
 iac 0 tankp dc 0 ac 0.5
 iacn tankn 0 dc 0 ac 0.5
 .control
@@ -51,7 +52,9 @@ foreach v 0.1 0.45 0.8
   let dph = deriv(ph)
   meas ac slope find dph at=f0
   let ql = -f0 * slope / 2
-  echo "vtune $v: f0_ghz = $&f0 rp_ohm = $&zpk loaded_q = $&ql"
+  let rdiff = zpk / 0.5
+  let f0_ghz = f0 / 1e9
+  echo "vtune $v: f0_ghz = $&f0_ghz rdiff_ohm = $&rdiff loaded_q = $&ql"
 end
 .endc
 .end
