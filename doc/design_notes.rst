@@ -1,0 +1,198 @@
+Design notes
+============
+
+Measurements of the first cut that the plan asks for, and each design failure
+met on the way with its cause and fix. Runs named "char" are hand runs of a
+characterisation deck at tt through ``benches/char/run.sh DECK`` (output in
+build/char/); runs named "sim" are ``signoff sim signoff/saddle_tank.toml BENCH
+--corner CORNER`` on the schematic; all were made on 2026-12-24.
+
+Amplitude against bias and supply (DR3)
+---------------------------------------
+
+Core alone with the inductor model, ideal VBIAS, 15 fF per side for the buffer
+and detector, VTUNE 0.45 V, hold released at 10 ns, read over 32 to 40 ns
+(run: char amplitude.sp).
+
+.. list-table::
+   :header-rows: 1
+
+   * - VBIAS (V)
+     - 0.70
+     - 0.72
+     - 0.73
+     - 0.74
+     - 0.75
+     - 0.76
+     - 0.78
+     - 0.80
+   * - single-ended peak (V)
+     - 0.001
+     - 0.062
+     - 0.187
+     - 0.289
+     - 0.362
+     - 0.414
+     - 0.483
+     - 0.528
+   * - core current (mA)
+     - 2.23
+     - 2.58
+     - 3.06
+     - 3.66
+     - 4.20
+     - 4.64
+     - 5.32
+     - 5.83
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD (V), VBIAS 0.75 V
+     - 0.85
+     - 0.90
+     - 0.95
+   * - single-ended peak (V)
+     - 0.323
+     - 0.362
+     - 0.400
+   * - core current (mA)
+     - 3.94
+     - 4.20
+     - 4.47
+
+Finding: the amplitude is set neither by the bias alone nor by the supply
+alone. Near threshold (VBIAS about 0.5 to 0.6 V, true class B) the tail-less
+pair is bistable: its large-signal transconductance grows with amplitude, so
+after release the ring either dies or runs up to the supply-limited swing (a
+40 um pair at VBIAS 0.6 V settled at 1.3 V differential and 6.8 mA). A stable,
+bias-set amplitude exists only in class AB just above onset, where it moves
+about 6.5 V per volt of VBIAS and 0.39 V per volt of VDD, and where the onset
+itself moves with the tank resistance across the tune range. The amplitude
+window of 0.25 to 0.40 V and the 4 mW power limit cannot both be held this way
+over tune, supply and corners (tuning bench at tt: 0.08 to 0.58 V). The plan's
+fallback, the centre tap on a regulated rail or a tail source, is for the
+first review; amplitude and power stay pending until then.
+
+Loaded Q, core current and varactor (DR2, DR7)
+----------------------------------------------
+
+Varactor branch alone (coupling cap_cmim 43 um square in series with the
+svaricap group, rhigh gate bias), differential, at 10 GHz (run: char
+varactor.sp).
+
+.. list-table::
+   :header-rows: 1
+
+   * - VTUNE (V)
+     - 0.1
+     - 0.2
+     - 0.3
+     - 0.45
+     - 0.6
+     - 0.7
+     - 0.8
+   * - branch C differential (fF)
+     - 498
+     - 477
+     - 455
+     - 424
+     - 400
+     - 387
+     - 376
+   * - branch Q
+     - 30.1
+     - 31.1
+     - 32.2
+     - 33.9
+     - 35.1
+     - 35.7
+     - 36.3
+
+Whole tank with buffer, detector and the pair at rest (VBIAS 0), small-signal
+(same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - VTUNE (V)
+     - f0 (GHz)
+     - differential Rp (ohm)
+     - loaded Q
+   * - 0.1
+     - 9.49
+     - 256
+     - 8.53
+   * - 0.45
+     - 10.18
+     - 296
+     - 9.20
+   * - 0.8
+     - 10.72
+     - 329
+     - 9.71
+
+The branch Q is 30 to 36 against the plan's 35, so the loaded Q is 8.5 to 9.7
+against 9. Core current in class B at tt and mid tune is about 4.6 mA at the
+bias the replica gives (0.77 V), against the 2.8 mA budget: the pair needs
+this overdrive to hold oscillation at the low end of the tune range (see
+above), which is where the 4 mW limit is lost.
+
+CPU time at ss_cold (DR5)
+-------------------------
+
+To be filled from the CI run.
+
+Simulator notes
+---------------
+
+- The comparator's sampling top plates and mid level have no DC path while
+  TEST_CLK is stopped, and its output latch holds. With reltol 1e-4 the
+  operating point then fails, ngspice falls back to a transient operating
+  point, the tank's initial condition is lost and the release amplitude cannot
+  be read. The top and tuning benches start those nodes with .ic (top plates
+  and mid level at VDDD/2, latch cleared); the circuit is unchanged.
+
+Design failures
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - pair biased at VBIAS 0.45 V died after release
+     - tail-less pair near threshold is bistable (see DR3 above)
+     - replica sized for class AB just above onset (VBIAS 0.77 V at tt)
+   * - VBIAS followed VDD by 0.33 V/V
+     - reference mirror on VDD ran in triode at 0.85 V
+     - reference and replica moved to VDDD (bias block has a VDDD port,
+       added to the architecture's list)
+   * - VBIAS settled in 20 ns after enable
+     - 1 pF decap on VBIAS
+     - 96 fF decap (8 um square), start-up 6.7 ns at tt
+   * - VBIAS moved 0.80 to 0.69 V for a 0.5 to 1 um replica
+     - narrow-width effect: the replica is far narrower than the pair finger
+     - replica width fixed at 0.6 um and its current set with it; the pair
+       and replica must be drawn with equal finger width (named for layout)
+   * - mid tune at 9.88 GHz with five equal svaricap groups
+     - pair and wiring capacitance above the budget
+     - fifth group trimmed to Nx = 8, mid tune 10.07 GHz
+   * - tune point 0.1 V died at lower VBIAS
+     - lowest tank resistance (256 ohm) at the low end
+     - VBIAS kept at 0.77 V; amplitude and power left pending (DR3)
+   * - post-processing gave a frequency for a dying ring
+     - frequency read without checking the envelope
+     - each tuning window now needs a steady envelope (post, STEADY 0.8)
+   * - first buffer cut rested 0.33 V at ss_cold
+     - follower gate bias saturated under VDDD
+     - gate bias one replica VGS above VDD/2 from VDDD (second review, case 3)
+   * - comparator made 7 wrong decisions at ss_cold
+     - first cut: reset phase starts inside the high phase and the StrongARM
+       is slow at 1.08 V
+     - open, comparator_decisions at ss_cold pending
+   * - whole-circuit operating point failed
+     - comparator nodes with no DC path and a holding latch (simulator notes)
+     - .ic on those nodes in the whole-circuit benches
