@@ -9,6 +9,7 @@ from .waves import MeasureError, read_wrdata
 TOP_STOP = 60e-9
 RELEASE = 10e-9
 SPAN = 8e-9
+RELEASE_SPAN = 0.2e-9
 HALF_CYCLES = 40
 TUNE_STOP = 70e-9
 TUNE_FILES = ("tune_1.dat", "tune_2.dat", "tune_3.dat")
@@ -44,9 +45,11 @@ def top(run):
     settle = settle_time(times, peaks, steady)
     if settle > last:
         raise MeasureError("tank envelope not settled before the last 8 ns")
-    if not np.any(times <= RELEASE):
-        raise MeasureError("tank: no half-cycle peak before release")
-    release = peaks[times <= RELEASE][-1]
+    # two cycles before release: the ring may lie below the crossing threshold
+    r = (t >= RELEASE - RELEASE_SPAN) & (t <= RELEASE)
+    if np.count_nonzero(r) < 20:
+        raise MeasureError(f"tank: {np.count_nonzero(r)} points in the 0.2 ns before release, need 20")
+    release = np.abs(tank[r]).max()
     w = t >= last
     lo_times, lo_peaks = envelope(t[w], (outp - outn)[w])
     if lo_peaks.size < HALF_CYCLES:

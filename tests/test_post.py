@@ -41,12 +41,14 @@ def write(path, names, columns):
     path.write_text(" " + "  ".join(names) + "\n" + rows + "\n")
 
 
-def top_waves(rng, lo_ripple=0.0):
+def top_waves(rng, lo_ripple=0.0, hold_size=None):
     """Top bench waves: tank 0.31 V per side decaying from 2.5 times with 4 ns, LO 0.45 V differential peak."""
     t = grid([(0, 60e-9, 2e-12)], rng)
     phi = 2 * np.pi * 10.05e9 * t
     grow = np.minimum(1e-3 * np.exp(t / 0.4e-9), 2.5)
     size = 0.31 * np.where(t < 10e-9, grow, 1 + 1.5 * np.exp(-(t - 10e-9) / 4e-9))
+    if hold_size is not None:
+        size = np.where(t < 10e-9, hold_size, size)
     noise = lambda: rng.normal(0, 0.5e-3, t.size)
     tankp = 0.905 + size * np.cos(phi) + 0.01 * np.cos(2 * phi) + noise()
     tankn = 0.900 - size * np.cos(phi) + 0.01 * np.cos(2 * phi) + noise()
@@ -76,6 +78,15 @@ def test_top_figures(top_run):
     assert fig["release_ratio"] == pytest.approx(2.5, rel=0.01)
     assert fig["tank_amp_v"] == pytest.approx(0.31 + 0.01, abs=2e-3)
     assert fig["freq_ghz"] == pytest.approx(10.05, abs=1e-3)
+
+
+def test_top_small_ring_at_release(tmp_path):
+    # 20 mV differential ring plus the 5 mV offset: below the 2% crossing threshold of the run
+    write(tmp_path / "top.dat", TOP_NAMES, top_waves(np.random.default_rng(17), hold_size=0.01))
+    code, fig, text = post("top", tmp_path)
+    assert code == 0, text
+    assert fig["release_amp_v"] == pytest.approx(0.025, abs=2e-3)
+    assert fig["release_ratio"] == pytest.approx(0.025 / 0.62, abs=4e-3)
 
 
 def test_top_fails_on_unsteady_lo(tmp_path):
