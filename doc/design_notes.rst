@@ -138,6 +138,33 @@ bias the replica gives (0.77 V), against the 2.8 mA budget: the pair needs
 this overdrive to hold oscillation at the low end of the tune range (see
 above), which is where the 4 mW limit is lost.
 
+Start-up at ss_cold
+-------------------
+
+The top bench at ss_cold (run: sim top ss_cold) settles only at 51.9 ns, to
+0.22 V per side and 0.217 V of LO swing; the ring at release is 5.5 uV.
+Two causes, found with the top deck cut to 12 ns and an AC run of the held
+tank (EN and HOLD high, differential current into the tank):
+
+- the 2 um start-up switches take the gates from 0 to 0.8 V in about 4 ns at
+  ss_cold (0.2 ns at tt), while the 1 mV ring decays with the tank's 0.3 ns;
+- with the gates held at VDD the pair gives gm 10.3 mS per device at ss_cold
+  (13.4 mS at tt), so the held tank has a net differential resistance of only
+  -1.84 kohm (-0.66 kohm at tt): growth of about 1.9 ns per neper. Wider
+  switches load the gates and make it worse (-10.7 kohm with 8 um).
+
+This is work for the corners: a pair with more hold gm per class-B current,
+or a stronger switch that does not stay on the gate, and the release ratio
+of at least 2 that the architecture budgets.
+
+Device stress
+-------------
+
+Peak drain-source voltage of the pair in class B (top bench, last 10 ns):
+1.32 V at tt, 1.09 V at ss_cold and 1.47 V at ff_hot, against the 1.32 V
+that the architecture allows (runs: sim top at each corner). The ff_hot
+figure follows from the amplitude of 0.53 V per side, above the window.
+
 CPU time at ss_cold (DR5)
 -------------------------
 

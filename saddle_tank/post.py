@@ -91,7 +91,15 @@ def tune_point(run, name):
 
 def tuning(run):
     """Figures of the tuning bench: tune range held at both supplies, pushing, amplitude range."""
-    points = [tune_point(run, name) for name in TUNE_FILES]
+    points, errors = [], []
+    for name in TUNE_FILES:
+        try:
+            points.append(tune_point(run, name))
+        except MeasureError as err:
+            print(f"saddle_tank.post: {err}", file=sys.stderr)
+            errors.append(str(err))
+    if errors:
+        raise MeasureError("; ".join(errors))
     low, high = WINDOWS
     bottoms = [min(p[s][0] for p in points) for s in WINDOWS]
     tops = [max(p[s][0] for p in points) for s in WINDOWS]
