@@ -168,7 +168,45 @@ figure follows from the amplitude of 0.53 V per side, above the window.
 CPU time at ss_cold (DR5)
 -------------------------
 
-To be filled from the CI run.
+Elapsed time of each single-threaded ngspice run at ss_cold, on an otherwise
+idle machine, taken as its CPU time (runs: sim BENCH ss_cold, one bench at a
+time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs at ss_cold
+     - s per run
+     - s in all
+   * - top (60 ns, whole circuit)
+     - 1 (2 at ff_hot, row lo_swing_ff_low_vdd)
+     - 170
+     - 170
+   * - tuning (3 x 70 ns, whole circuit)
+     - 1
+     - 675
+     - 675
+   * - detector
+     - 10 samples
+     - 1
+     - 10
+   * - comparator (220 ns)
+     - 1
+     - 51
+     - 51
+   * - bias_start
+     - 1
+     - 3
+     - 3
+   * - inductor
+     - tt only
+     - 1
+     - 1
+
+About 15 CPU minutes per corner; the tuning bench is three quarters of it
+and its longest single run, well inside signoff's 30 minute limit. The
+whole CI run is in the README.
 
 Simulator notes
 ---------------
