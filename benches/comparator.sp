@@ -59,6 +59,22 @@ vsel SEL 0 pwl(0 0 5.3n 0 5.5n {vddd} 15.3n {vddd} 15.5n 0 35.3n 0 35.5n {vddd}
 ccmp CMP 0 10f
 
 xdut VDDD 0 CLK SEL DET REP REF_LO REF_HI REF_COM CMP comparator
+* clock low at t = 0: top plates and mid level have no dc path, and the delay
+* chains stall newton at reltol 1e-4; start them at their idle state
+.ic v(xdut.inp)={vddd/2} v(xdut.inn)={vddd/2} v(xdut.vcm)={vddd/2}
+.nodeset v(xdut.a1)=0 v(xdut.a1b)={vddd} v(xdut.a1dn)={vddd} v(xdut.a2)=0
++ v(xdut.a2b)={vddd} v(xdut.b)={vddd} v(xdut.bb)=0 v(xdut.bd)={vddd}
++ v(xdut.bdb)=0 v(xdut.ckb)={vddd} v(xdut.ckd)=0 v(xdut.ckdb)={vddd}
++ v(xdut.cki)=0 v(xdut.d1)={vddd} v(xdut.d2)=0 v(xdut.d3)={vddd}
++ v(xdut.d4)=0 v(xdut.d5)={vddd} v(xdut.d6)=0 v(xdut.d7)={vddd} v(xdut.d8)=0
++ v(xdut.dn)={vddd} v(xdut.dp)={vddd} v(xdut.e1)={vddd} v(xdut.e2)=0
++ v(xdut.e3)={vddd} v(xdut.e4)=0 v(xdut.fx)={vddd} v(xdut.hi)=0
++ v(xdut.hib)={vddd} v(xdut.lo)={vddd} v(xdut.lob)=0 v(xdut.na)=0
++ v(xdut.nb)={vddd} v(xdut.on)={vddd} v(xdut.op)={vddd} v(xdut.pc)=0
++ v(xdut.pcb)={vddd} v(xdut.s1)={vddd} v(xdut.sl)=0 v(xdut.slb)={vddd}
++ v(xdut.sn)=0 v(xdut.sp)=0 v(xdut.sx)={vddd} v(xdut.ta)=0
++ v(xdut.tab)={vddd} v(xdut.vmb)={vddd} v(xdut.vmen)=0 v(xdut.q)=0
++ v(xdut.qb)={vddd}
 
 .control
 set num_threads=1

@@ -215,8 +215,15 @@ Simulator notes
   TEST_CLK is stopped, and its output latch holds. With reltol 1e-4 the
   operating point then fails, ngspice falls back to a transient operating
   point, the tank's initial condition is lost and the release amplitude cannot
-  be read. The top and tuning benches start those nodes with .ic (top plates
-  and mid level at VDDD/2, latch cleared); the circuit is unchanged.
+  be read. The top, tuning and comparator benches start the top plates and
+  mid level at VDDD/2 with .ic and give every logic node of the comparator its
+  idle level as a nodeset; the circuit is unchanged. At ss_cold the output
+  latch may still rest metastable at t = 0 and resolves in the transient.
+- The kit's sg13_hv_svaricap has a substrate diode with a junction potential
+  of 0.1 V, which the temperature update drives negative above about 55 C;
+  every transient then stops at its first time point. The diode hangs between
+  the VTUNE source and VSS, so the whole-circuit benches hold its instances
+  at 27 C with alter; nothing else sees it.
 
 Design failures
 ---------------
@@ -259,5 +266,8 @@ Design failures
        is slow at 1.08 V
      - open, comparator_decisions at ss_cold pending
    * - whole-circuit operating point failed
-     - comparator nodes with no DC path and a holding latch (simulator notes)
-     - .ic on those nodes in the whole-circuit benches
+     - comparator nodes with no DC path, delay chains (simulator notes)
+     - .ic and nodesets at the comparator's idle state in the benches
+   * - top and tuning benches stopped at t = 0 at ff_hot
+     - kit svaricap substrate diode above 55 C (simulator notes)
+     - diode instances held at 27 C in the benches
