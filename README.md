@@ -66,7 +66,7 @@ Every figure is from the schematic (no block is drawn yet), made by `signoff sim
 
 Other figures of the same runs: mid-tune frequency 10.074 GHz at tt (10.008 ss_cold, 10.147 ff_hot); peak class-B drain-source voltage 1.32 V at tt (1.09, 1.47); release ratio 1.09 at tt against the architecture's budget of 2. The measurements that the plan asks of the first cut (amplitude against bias and supply, loaded Q, varactor C-V and Q, CPU time per bench) are in the Design notes, and the review findings with their tests in the Design review table.
 
-CPU: about 15 CPU minutes per corner, the tuning bench 11 of them (Design notes, "CPU time at ss_cold"). The whole CI run: CITIME.
+CPU: about 15 CPU minutes per corner, the tuning bench 11 of them (Design notes, "CPU time at ss_cold"). The whole CI run (`.ci/run` on a clean clone, 2026-12-24, 8 cores): 16 min 53 s and 57.8 CPU minutes, of which the planted-fault run is 205 s.
 
 ![start-up at tt](doc/top_tt.png)
 ![tuning at tt](doc/tuning_tt.png)
