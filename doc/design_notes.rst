@@ -220,6 +220,8 @@ Simulator notes
   mid level at VDDD/2 with .ic and give every logic node of the comparator its
   idle level as a nodeset; the circuit is unchanged. At ss_cold the output
   latch may still rest metastable at t = 0 and resolves in the transient.
+- The whole-circuit benches add rshunt of 1e12 ohm to every node, a leakage
+  far below any bias current here, so that no node is left without a DC path.
 - The kit's sg13_hv_svaricap has a substrate diode with a junction potential
   of 0.1 V, which the temperature update drives negative above about 55 C;
   every transient then stops at its first time point. The diode hangs between
