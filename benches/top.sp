@@ -3,29 +3,8 @@ saddle_tank top, start-up and class b at mid tune
 .param vtune=0.45
 .option method=gear reltol=1e-4 rshunt=1e12
 vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
-vss vss 0 0
-vtu vtune 0 {vtune}
-* en and hold through 500 ohm, 50 ps edges
-ven en0 0 pwl(0 0 50p {vddd})
-ren en0 en 500
-vho ho0 0 pwl(0 {vddd} 10n {vddd} 10.05n 0)
-rho ho0 hold 500
-vtc tc0 0 0
-rtc tc0 tclk 500
-vth th0 0 0
-rth th0 thold 500
-vse se0 0 0
-rse se0 sel 500
-vrl ref_lo 0 0.5
-vrh ref_hi 0 0.6
-vrc ref_com 0 0.4
-xdut vdd vddd vss en hold vtune outp outn tclk thold sel cmp ref_lo ref_hi ref_com saddle_tank
-* divider load, 30 ff each
-xlp outp vss cap_cmim w=4.47u l=4.47u
-xln outn vss cap_cmim w=4.47u l=4.47u
+.include $ROOT/benches/whole_circuit.inc
 .ic v(xdut.tankp)={vdd+0.0005} v(xdut.tankn)={vdd-0.0005}
-.include $ROOT/benches/comparator_idle.inc
 .control
 set num_threads=1
 save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(xdut.xcore.g1) v(xdut.xcore.g2) v(vdd) v(vddd) i(vdd) i(vddd) v(xdut.vbias)

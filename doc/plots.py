@@ -13,8 +13,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from saddle_tank.measure import cycle_edges, envelope, frequency  # noqa: E402
-from saddle_tank.post import TUNE_FILES, WINDOWS  # noqa: E402
+from saddle_tank.measure import envelope  # noqa: E402
+from saddle_tank.post import TUNE_FILES, WINDOWS, tune_point  # noqa: E402
 from saddle_tank.waves import read_wrdata  # noqa: E402
 
 OUT = os.path.dirname(os.path.abspath(__file__))
@@ -48,13 +48,9 @@ def top_plot(spec):
 def tuning_plot(spec):
     run = os.path.join(spec, "tuning", "tt")
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
-    for supply, (a, b) in WINDOWS.items():
-        freqs = []
-        for name in TUNE_FILES:
-            _, (t, tankp, tankn, _) = read_wrdata(os.path.join(run, name), 4)
-            w = (t >= a) & (t <= b)
-            freqs.append(frequency(cycle_edges(t[w], (tankp - tankn)[w])) * 1e-9)
-        ax.plot(TUNES, freqs, "o-", label=f"VDD {supply} V")
+    points = [tune_point(run, name) for name in TUNE_FILES]
+    for supply in WINDOWS:
+        ax.plot(TUNES, [p[supply][0] * 1e-9 for p in points], "o-", label=f"VDD {supply} V")
     ax.axhspan(9.8, 10.2, color="0.9", label="required band")
     ax.set_xlabel("VTUNE (V)")
     ax.set_ylabel("frequency (GHz)")
