@@ -1,6 +1,5 @@
 comparator bench: decisions against the expected bit at the end of each cycle
-* rshunt: the sampling nodes float at the operating point
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4
 
 vdd VDDD 0 {vddd}
 vclk ck0 0 pulse(0 {vddd} 5n 50p 50p 4.95n 10n)
@@ -39,43 +38,31 @@ chold DET 0 2p
 * 21 t=215n d=+550 mV sel=1 exp=1 far
 vrep0 rep0 0 pwl(0 0.25 97.5n 0.25 97.7n 0.65)
 vdet0 det0 0 pwl(0 0.45 97.5n 0.45 97.7n 0.9)
-vcom REF_COM 0 pwl(0 0.3 57.5n 0.3 57.7n 0.6 87.5n 0.6 87.7n 0.3 117.5n 0.3 117.7n 0.6
+vcom com0 0 pwl(0 0.3 57.5n 0.3 57.7n 0.6 87.5n 0.6 87.7n 0.3 117.5n 0.3 117.7n 0.6
 + 127.5n 0.6 127.7n 0.3 147.5n 0.3 147.7n 0.6 187.5n 0.6 187.7n 0.3 207.5n 0.3 207.7n 0.6)
-vlo REF_LO 0 pwl(0 0.3 17.5n 0.3 17.7n 0.49 27.5n 0.49 27.7n 0.51 37.5n 0.51 37.7n 0.9
+vlo lo0 0 pwl(0 0.3 17.5n 0.3 17.7n 0.49 27.5n 0.49 27.7n 0.51 37.5n 0.51 37.7n 0.9
 + 47.5n 0.9 47.7n 0.3 57.5n 0.3 57.7n 0.79 67.5n 0.79 67.7n 0.3 127.5n 0.3 127.7n 0.54
 + 137.5n 0.54 137.7n 0.3 147.5n 0.3 147.7n 0.8 157.5n 0.8 157.7n 0.3 167.5n 0.3 167.7n 0.9
 + 177.5n 0.9 177.7n 0.86 187.5n 0.86 187.7n 0.6 197.5n 0.6 197.7n 0.9)
-vhi REF_HI 0 pwl(0 0.9 27.5n 0.9 27.7n 0.3 37.5n 0.3 37.7n 0.45 47.5n 0.45 47.7n 0.55
+vhi hi0 0 pwl(0 0.9 27.5n 0.9 27.7n 0.3 37.5n 0.3 37.7n 0.45 47.5n 0.45 47.7n 0.55
 + 57.5n 0.55 57.7n 0.9 67.5n 0.9 67.7n 0.81 77.5n 0.81 77.7n 0.9 137.5n 0.9 137.7n 0.56
 + 147.5n 0.56 147.7n 0.9 167.5n 0.9 167.7n 0.84 177.5n 0.84 177.7n 0.3
 + 197.5n 0.3 197.7n 0.5 207.5n 0.5 207.7n 0.3)
-vsel SEL 0 pwl(0 0 5.3n 0 5.5n {vddd} 15.3n {vddd} 15.5n 0 35.3n 0 35.5n {vddd}
+vsel sel0 0 pwl(0 0 5.3n 0 5.5n {vddd} 15.3n {vddd} 15.5n 0 35.3n 0 35.5n {vddd}
 + 55.3n {vddd} 55.5n 0 65.3n 0 65.5n {vddd} 75.3n {vddd} 75.5n 0 85.3n 0 85.5n {vddd}
 + 95.3n {vddd} 95.5n 0 105.3n 0 105.5n {vddd} 115.3n {vddd} 115.5n 0 135.3n 0 135.5n {vddd}
 + 145.3n {vddd} 145.5n 0 155.3n 0 155.5n {vddd} 175.3n {vddd} 175.5n 0
 + 195.3n 0 195.5n {vddd})
+* bench levels and SEL through 100 ohm
+rcom com0 REF_COM 100
+rlo lo0 REF_LO 100
+rhi hi0 REF_HI 100
+rsel sel0 SEL 100
 
 * sequencer input and wire
 ccmp CMP 0 10f
 
 xdut VDDD 0 CLK SEL DET REP REF_LO REF_HI REF_COM CMP comparator
-* clock low at t = 0: top plates and mid level have no dc path, and the delay
-* chains stall newton at reltol 1e-4; start them at their idle state
-.ic v(xdut.inp)={vddd/2} v(xdut.inn)={vddd/2} v(xdut.vcm)={vddd/2}
-.nodeset v(xdut.a1)=0 v(xdut.a1b)={vddd} v(xdut.a1dn)={vddd} v(xdut.a2)=0
-+ v(xdut.a2b)={vddd} v(xdut.b)={vddd} v(xdut.bb)=0 v(xdut.bd)={vddd}
-+ v(xdut.bdb)=0 v(xdut.ckb)={vddd} v(xdut.ckd)=0 v(xdut.ckdb)={vddd}
-+ v(xdut.cki)=0 v(xdut.d1)={vddd} v(xdut.d2)=0 v(xdut.d3)={vddd}
-+ v(xdut.d4)=0 v(xdut.d5)={vddd} v(xdut.d6)=0 v(xdut.d7)={vddd} v(xdut.d8)=0
-+ v(xdut.dn)={vddd} v(xdut.dp)={vddd} v(xdut.e1)={vddd} v(xdut.e2)=0
-+ v(xdut.e3)={vddd} v(xdut.e4)=0 v(xdut.fx)={vddd} v(xdut.hi)=0
-+ v(xdut.hib)={vddd} v(xdut.lo)={vddd} v(xdut.lob)=0 v(xdut.na)=0
-+ v(xdut.nb)={vddd} v(xdut.on)={vddd} v(xdut.op)={vddd} v(xdut.pc)=0
-+ v(xdut.pcb)={vddd} v(xdut.s1)={vddd} v(xdut.sl)=0 v(xdut.slb)={vddd}
-+ v(xdut.sn)=0 v(xdut.sp)=0 v(xdut.sx)={vddd} v(xdut.ta)=0
-+ v(xdut.tab)={vddd} v(xdut.vmb)={vddd} v(xdut.vmen)=0 v(xdut.q)=0
-+ v(xdut.qb)={vddd}
-
 .control
 set num_threads=1
 save v(CMP) v(VDDD)

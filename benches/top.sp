@@ -1,25 +1,23 @@
 saddle_tank top, start-up and class b at mid tune
 .include $ROOT/cells/saddle_tank.spice
 .param vtune=0.45
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4
 vdd vdd 0 {vdd}
 .include $ROOT/benches/whole_circuit.inc
-.ic v(xdut.tankp)={vdd+0.0005} v(xdut.tankn)={vdd-0.0005}
 .control
 set num_threads=1
-save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(xdut.xcore.g1) v(xdut.xcore.g2) v(vdd) v(vddd) i(vdd) i(vddd) v(xdut.vbias)
+save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(xdut.xcore.g1) v(xdut.vct) v(vdd) v(vddd) i(vdd) i(vddd)
 * kit svaricap substrate diode: vj 0.1 v goes negative above about 55 c and stops
 * the transient; it hangs on the vtune source, so holding it at 27 c changes nothing else
-alter @d.xdut.xcore.xva.dsubw[temp]=27
-alter @d.xdut.xcore.xvb.dsubw[temp]=27
-alter @d.xdut.xcore.xvc.dsubw[temp]=27
-alter @d.xdut.xcore.xvd.dsubw[temp]=27
-alter @d.xdut.xcore.xve.dsubw[temp]=27
+foreach d xva xvb xvc xvd xve xvf xvg xvh
+  alter @d.xdut.xcore.{$d}.dsubw[temp]=27
+end
 tran 1p 60n 0 1p
 let pwr = -(v(vdd) * i(vdd) + v(vddd) * i(vddd))
 meas tran pavg avg pwr from=50n to=60n
 let power_mw = pavg * 1e3
 echo "power_mw = $&power_mw"
+meas tran vct_v avg v(xdut.vct) from=50n to=60n
 let vgs1 = v(xdut.xcore.g1)
 let vgd1 = v(xdut.xcore.g1) - v(xdut.tankp)
 let vds1 = v(xdut.tankp)

@@ -1,10 +1,9 @@
 saddle_tank tuning, three tune points, vdd stepped 0.85 to 0.95 v
 .include $ROOT/cells/saddle_tank.spice
 .param vtune=0.1
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4
 vdd vdd 0 pwl(0 0.85 40n 0.85 41n 0.95)
 .include $ROOT/benches/whole_circuit.inc
-.ic v(xdut.tankp)=0.8505 v(xdut.tankn)=0.8495
 .control
 set num_threads=1
 set wr_singlescale
@@ -17,11 +16,9 @@ foreach vt 0.1 0.45 0.8
   let n = n + 1
   alterparam vtune=$vt
   reset
-  alter @d.xdut.xcore.xva.dsubw[temp]=27
-  alter @d.xdut.xcore.xvb.dsubw[temp]=27
-  alter @d.xdut.xcore.xvc.dsubw[temp]=27
-  alter @d.xdut.xcore.xvd.dsubw[temp]=27
-  alter @d.xdut.xcore.xve.dsubw[temp]=27
+  foreach d xva xvb xvc xvd xve xvf xvg xvh
+    alter @d.xdut.xcore.{$d}.dsubw[temp]=27
+  end
   tran 1p 70n 0 1p
   wrdata tune_{$&n}.dat v(xdut.tankp) v(xdut.tankn) v(vdd)
 end

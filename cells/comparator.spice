@@ -17,117 +17,132 @@ xmpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends cmp_nand2
 
+.subckt cmp_nand3 a b c y vdd vss
+xmna y a m vss sg13_lv_nmos w=1.5u l=0.13u
+xmnb m b n vss sg13_lv_nmos w=1.5u l=0.13u
+xmnc n c vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmpc y c vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends cmp_nand3
+
 .subckt cmp_tg a b en enb vdd vss wn=1u wp=2u
 xmn a en b vss sg13_lv_nmos w={wn} l=0.13u
 xmp a enb b vdd sg13_lv_pmos w={wp} l=0.13u
 .ends cmp_tg
+
+* transmission gate whose pmos sits in its own nwell tied to the input a:
+* without body effect it conducts at mid range on VDDD 1.08 V at -20 C
+* (about 4 times the conductance of a plain gate at 0.55 V); with b above a
+* the well junction is forward biased by b - a, which is small except in
+* far-off decisions
+.subckt cmp_tgb a b en enb vss wn=1u wp=2u
+xmn a en b vss sg13_lv_nmos w={wn} l=0.13u
+xmp a enb b a sg13_lv_pmos w={wp} l=0.13u
+.ends cmp_tgb
 
 .subckt comparator VDDD VSS CLK SEL DET REP REF_LO REF_HI REF_COM CMP
 * clock buffer
 xck1 CLK ckb VDDD VSS cmp_inv
 xck2 ckb cki VDDD VSS cmp_inv wn=2u wp=4u
 
-* strongarm: tail on from the rising edge while the outputs stay precharged,
-* so the kickback settles through the bottom switches before the outputs
-* are released; reset while DET is still connected returns the kickback charge
-xd1 cki d1 VDDD VSS cmp_inv wn=0.3u wp=0.6u l=0.6u  ; about 0.2 ns a stage
-xd2 d1 d2 VDDD VSS cmp_inv wn=0.3u wp=0.6u l=0.6u
-xd3 d2 d3 VDDD VSS cmp_inv wn=0.3u wp=0.6u l=0.6u
-xd4 d3 d4 VDDD VSS cmp_inv wn=0.3u wp=0.6u l=0.6u
-xd5 d4 d5 VDDD VSS cmp_inv wn=0.3u wp=0.6u l=0.6u
-xst1 cki d5 tab VDDD VSS cmp_nand2
-xst2 tab ta VDDD VSS cmp_inv wn=2u wp=4u
-xsp1 d2 d5 pcb VDDD VSS cmp_nand2
-xsp2 pcb pc VDDD VSS cmp_inv wn=1u wp=2u
+* clock-stop detector: charged while CLK is high, falls past the inverter
+* only when CLK stays low well beyond its 5 ns low phase; stop then holds
+* the front end in reset, turns the preamplifier off and clears the latch
+xmrun run ckb VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u
+xrrun run VSS VSS rhigh w=0.5u l=68u b=0  ; about 190k
+xcrun run VSS cap_cmim w=8u l=8u  ; about 100 ff
+xstop run stop VDDD VSS cmp_inv wn=0.3u wp=0.3u l=0.5u
+xgo stop go VDDD VSS cmp_inv
 
-* front end switches after the strongarm reset
-xd6 d5 d6 VDDD VSS cmp_inv wn=0.3u wp=0.6u l=0.6u
-xd7 d6 d7 VDDD VSS cmp_inv wn=0.3u wp=0.6u l=0.6u
-xd8 d7 d8 VDDD VSS cmp_inv wn=0.3u wp=0.6u l=0.6u
-xd9 d8 ckdb VDDD VSS cmp_inv
-xd10 ckdb ckd VDDD VSS cmp_inv
+* late clock, about 1 ns after the rising edge: phase a runs from then,
+* after the decision, to the falling edge; phase b through the low phase
+xlt1 cki ltx VDDD VSS cmp_inv
+xrlt ltx ltr VSS rhigh w=0.5u l=6.5u b=0  ; about 18k
+xclt ltr VSS cap_cmim w=5.5u l=5.5u  ; about 45 ff
+xlt2 ltr late VDDD VSS cmp_inv
 
-* non-overlap: phase a (reset, REP, REF_COM) while ckd high, phase b (DET, REFx) while low
-xna ckdb bd na VDDD VSS cmp_nor2
-xa1 na a1b VDDD VSS cmp_inv
-xa2 a1b a1 VDDD VSS cmp_inv
-xa3 a1 a2b VDDD VSS cmp_inv
-xa4 a2b a2 VDDD VSS cmp_inv
-xnb ckd a2 nb VDDD VSS cmp_nor2
-xb1 nb bb VDDD VSS cmp_inv
-xb2 bb b VDDD VSS cmp_inv
-xb3 b bdb VDDD VSS cmp_inv
-xb4 bdb bd VDDD VSS cmp_inv
+* non-overlap; a2 (bottoms on REP, REF_COM) holds a1 (tops to VSS) inside it.
+* a longer loop through delayed copies of b stalled newton with CLK stopped
+xrq cki late rqb VDDD VSS cmp_nand2
+xreq rqb go req VDDD VSS cmp_nand2
+xreqi req reqb VDDD VSS cmp_inv
+xna reqb b na VDDD VSS cmp_nor2
+xa1 na a2b VDDD VSS cmp_inv wn=1u wp=2u l=0.3u  ; slow, so the tops open first
+xa2 a2b a2 VDDD VSS cmp_inv wn=2u wp=4u
+xta req a2 a1b VDDD VSS cmp_nand2
+xta1 a1b a1 VDDD VSS cmp_inv wn=1u wp=2u
+xnb req a2 nb VDDD VSS cmp_nor2
+xb1 nb bb VDDD VSS cmp_inv wn=1u wp=2u
+xb2 bb b VDDD VSS cmp_inv wn=1u wp=2u
 
-* SEL latch, transparent while CLK low
-xmls1 sx SEL VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u
-xmls2 s1 cki sx VDDD sg13_lv_pmos w=0.5u l=0.13u
-xmls3 s1 ckb sy VSS sg13_lv_nmos w=0.3u l=0.13u
-xmls4 sy SEL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xls s1 sl_n VDDD VSS cmp_inv
-xmlf1 fx sl_n VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u
-xmlf2 s1 ckb fx VDDD sg13_lv_pmos w=0.3u l=0.13u
-xmlf3 s1 cki fy VSS sg13_lv_nmos w=0.3u l=0.13u
-xmlf4 fy sl_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* SEL latch, transparent while CLK low; dynamic: s1 holds on its gate
+* load through the high phase only, since a keeper loop stalled newton
+xsi SEL seln VDDD VSS cmp_inv
+xtls seln s1 ckb cki VDDD VSS cmp_tg wn=0.5u wp=0.5u
 xsl s1 sl VDDD VSS cmp_inv
 xslb sl slb VDDD VSS cmp_inv
 
 * reference select in phase b
-xglo b slb lob VDDD VSS cmp_nand2
-xilo lob lo VDDD VSS cmp_inv
-xghi b sl hib VDDD VSS cmp_nand2
-xihi hib hi VDDD VSS cmp_inv
+xglo bb sl lo VDDD VSS cmp_nor2
+xilo lo lob VDDD VSS cmp_inv wn=1u wp=2u
+xghi bb slb hi VDDD VSS cmp_nor2
+xihi hi hib VDDD VSS cmp_inv wn=1u wp=2u
 
-* mid level, a pulse at the start of phase a, so VCM is still at release
-* and no current flows with CLK stopped
-xe1 a1 e1 VDDD VSS cmp_inv wn=0.3u wp=0.6u l=1u
-xe2 e1 e2 VDDD VSS cmp_inv wn=0.3u wp=0.6u l=1u
-xe3 e2 e3 VDDD VSS cmp_inv wn=0.3u wp=0.6u l=1u
-xe4 e3 e4 VDDD VSS cmp_inv wn=0.3u wp=0.6u l=1u
-xe5 e4 a1dn VDDD VSS cmp_inv
-xgm a1 a1dn vmb VDDD VSS cmp_nand2
-xim vmb vmen VDDD VSS cmp_inv
-xmvp vt vmb VDDD VDDD sg13_lv_pmos w=4u l=0.13u
-xrvt vt VCM VSS rhigh w=0.5u l=1u  ; about 3.3k each, VCM near VDDD/2
-xrvb VCM vb VSS rhigh w=0.5u l=1u
-xmvn vb vmen VSS VSS sg13_lv_nmos w=2u l=0.13u
-xcvm VCM VSS cap_cmim w=10u l=10u  ; holds VCM between pulses
-
-* sampling caps, about 150 fF: kickback, kT/C
+* sampling caps, about 150 fF
 xcp INP BP cap_cmim w=10u l=10u
 xcn INN BN cap_cmim w=10u l=10u
 
-* top plates: released first
-xtrp INP VCM a1 a1b VDDD VSS cmp_tg wn=0.5u wp=0.5u
-xtrn INN VCM a1 a1b VDDD VSS cmp_tg wn=0.5u wp=0.5u
-xtsh INP INN a1 a1b VDDD VSS cmp_tg wn=2u wp=2u  ; equalizes the tops
+* tops reset to VSS, so no mid level and no static current; nmos
+* switches at 0 V inject alike on both sides
+xtrp INP a1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xtrn INN a1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xtsh INP a1 INN VSS sg13_lv_nmos w=1u l=0.13u
 
-* bottom plates, alike on both sides for equal kickback
-xsrep BP REP a2 a2b VDDD VSS cmp_tg
-xsdet BP DET b bb VDDD VSS cmp_tg
-xsdum BP BP VSS VDDD VDDD VSS cmp_tg  ; dummy, matches BN's three
-xscom BN REF_COM a2 a2b VDDD VSS cmp_tg
-xslo BN REF_LO lo lob VDDD VSS cmp_tg
-xshi BN REF_HI hi hib VDDD VSS cmp_tg
+* bottom plates: REP and REF_COM carry the sampling charge, DET and REFx
+* only the series charge; alike on both sides
+xsrep REP BP a2 a2b VSS cmp_tgb wn=4u wp=16u
+xsdet DET BP b bb VSS cmp_tgb wn=2u wp=6u
+xsdum REP BP VSS VDDD VSS cmp_tgb wn=2u wp=6u  ; dummy, off, matches BN's three
+xscom REF_COM BN a2 a2b VSS cmp_tgb wn=4u wp=16u
+xslo REF_LO BN lo lob VSS cmp_tgb wn=2u wp=6u
+xshi REF_HI BN hi hib VSS cmp_tgb wn=2u wp=6u
 
-* strongarm
-xmt tail ta VSS VSS sg13_lv_nmos w=2u l=0.13u  ; soft tail
-xm1 dp INP tail VSS sg13_lv_nmos w=4u l=0.4u ng=2  ; 1.6 um2, pair offset 4.4 mV sigma
-xm2 dn INN tail VSS sg13_lv_nmos w=4u l=0.4u ng=2
-xm3 on op dp VSS sg13_lv_nmos w=1u l=0.13u
-xm4 op on dn VSS sg13_lv_nmos w=1u l=0.13u
-xm5 on op VDDD VDDD sg13_lv_pmos w=1u l=0.13u
-xm6 op on VDDD VDDD sg13_lv_pmos w=1u l=0.13u
-xmr1 on pc VDDD VDDD sg13_lv_pmos w=1u l=0.13u  ; holds on, op high in pre-bias
-xmr2 op pc VDDD VDDD sg13_lv_pmos w=1u l=0.13u
-xmr3 dp pc VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u
-xmr4 dn pc VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u
+* preamplifier, on while the clock runs: keeps the strongarm's kickback off
+* the floating tops and divides its offset
+xmbu pbias go VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u  ; off when stopped
+xmbd pbias pbias VDDD VDDD sg13_lv_pmos w=2u l=1u
+xrbias pbias rb VSS rhigh w=0.5u l=21u b=0  ; about 60k, 10 ua
+xmbs rb go VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmpt ptail pbias VDDD VDDD sg13_lv_pmos w=8u l=1u  ; 40 ua
+xmpa pa INP ptail VDDD sg13_lv_pmos w=12u l=0.5u ng=2  ; 6 um2
+xmpb pb INN ptail VDDD sg13_lv_pmos w=12u l=0.5u ng=2
+xmps ptail stop VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; pair off when stopped
+xrla pa VSS VSS rhigh w=2u l=28u b=0  ; about 20k, outputs 0.25 to 0.4 V; wide for matching
+xrlb pb VSS VSS rhigh w=2u l=28u b=0
 
-* sr latch, holds through precharge
-xon on sn VDDD VSS cmp_inv
-xop op sp VDDD VSS cmp_inv
-xq sp qb q VDDD VSS cmp_nor2
-xqb sn q qb VDDD VSS cmp_nor2
+* strongarm, pmos pair at the low preamplifier outputs; reset low while CLK low
+xcs1 cki cs1 VDDD VSS cmp_inv wn=1u wp=2u
+xcs2 cs1 cksb VDDD VSS cmp_inv wn=2u wp=4u
+xcs3 cksb cks VDDD VSS cmp_inv wn=2u wp=4u
+xmt tail cks VDDD VDDD sg13_lv_pmos w=4u l=0.13u
+xm1 sa pa tail VDDD sg13_lv_pmos w=4u l=0.3u  ; 1.2 um2, offset divided by the preamplifier gain
+xm2 sb pb tail VDDD sg13_lv_pmos w=4u l=0.3u
+xm3 up down sa VDDD sg13_lv_pmos w=1u l=0.13u
+xm4 down up sb VDDD sg13_lv_pmos w=1u l=0.13u
+xm5 up down VSS VSS sg13_lv_nmos w=1u l=0.13u
+xm6 down up VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmr1 up cks VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmr2 down cks VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmr3 sa cks VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmr4 sb cks VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmr5 tail cks VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; tail defined in reset
+
+* sr latch, holds through reset, cleared while stopped
+xiup up upb VDDD VSS cmp_inv
+xidn down dnb VDDD VSS cmp_inv
+xq upb qb q VDDD VSS cmp_nand2
+xqb dnb q go qb VDDD VSS cmp_nand3
 xqd q qdum VDDD VSS cmp_inv
 xout qb CMP VDDD VSS cmp_inv wn=1u wp=2u  ; drives the sequencer
 .ends comparator

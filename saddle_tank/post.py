@@ -63,7 +63,6 @@ def top(run):
         "settle_ns": settle * 1e9,
         "lo_swing_v": lo,
         "release_amp_v": release,
-        "release_ratio": release / steady,
         "tank_amp_v": tank_amplitude(t[w], tankp[w], tankn[w], edges),
         "freq_ghz": frequency(edges) * 1e-9,
     }

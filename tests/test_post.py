@@ -75,7 +75,7 @@ def test_top_figures(top_run):
     assert fig["settle_ns"] == pytest.approx(10 + 4 * np.log(1.5 / (0.1 - 0.005 / 0.62)), abs=0.12)
     assert fig["lo_swing_v"] == pytest.approx(0.45, rel=0.01)
     assert fig["release_amp_v"] == pytest.approx(2 * 2.5 * 0.31, rel=0.01)
-    assert fig["release_ratio"] == pytest.approx(2.5, rel=0.01)
+    assert "release_ratio" not in fig
     assert fig["tank_amp_v"] == pytest.approx(0.31 + 0.01, abs=2e-3)
     assert fig["freq_ghz"] == pytest.approx(10.05, abs=1e-3)
 
@@ -86,7 +86,6 @@ def test_top_small_ring_at_release(tmp_path):
     code, fig, text = post("top", tmp_path)
     assert code == 0, text
     assert fig["release_amp_v"] == pytest.approx(0.025, abs=2e-3)
-    assert fig["release_ratio"] == pytest.approx(0.025 / 0.62, abs=4e-3)
 
 
 def test_top_fails_on_unsteady_lo(tmp_path):

@@ -1,31 +1,30 @@
-varactor branch c-v and q at 10 ghz, and loaded tank q at mid tune
-.param vt=0.45 vb=0
+varactor branch c-v and q at 10 ghz, and the tank's differential resistance at both tune ends
+.param vt=0.45
 vt vtune 0 {vt}
-* branch alone: coupling caps, svaricaps and bias as in the core
-xcv1 p v1 cap_cmim w=43u l=43u
-xcv2 n v2 cap_cmim w=43u l=43u
-xrv1 v1 0 0 rhigh w=0.5u l=0.7u b=0
-xrv2 v2 0 0 rhigh w=0.5u l=0.7u b=0
-xva v1 vtune v2 0 sg13_hv_svaricap l=0.8u w=9.74u Nx=10
-xvb v1 vtune v2 0 sg13_hv_svaricap l=0.8u w=9.74u Nx=10
-xvc v1 vtune v2 0 sg13_hv_svaricap l=0.8u w=9.74u Nx=10
-xvd v1 vtune v2 0 sg13_hv_svaricap l=0.8u w=9.74u Nx=10
-xve v1 vtune v2 0 sg13_hv_svaricap l=0.8u w=9.74u Nx=8
-vp p 0 dc 0.9 ac 0.5
-vn n 0 dc 0.9 ac -0.5
-* whole tank with the pair at rest for loaded q
-vdd vdd 0 0.9
-vb vbias 0 {vb}
-vh holdb 0 0.9
-xl tankp tankn vdd tank_inductor
-xc tankp tankn vbias holdb vtune vdd 0 core
-xbuf vdd vddd 0 tankp tankn outp outn vbn buffer
-xdet vdd 0 tankp tankn det rep vbn detector
-vddd vddd 0 1.2
-xvbn vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
-ivbn vddd vbn 20u
-xlp outp 0 cap_cmim w=4.47u l=4.47u
-xln outn 0 cap_cmim w=4.47u l=4.47u
+* branch alone: coupling caps, svaricap groups and bias as in the core
+xcv1 p v1 cap_cmim w=48u l=48u
+xcv2 n v2 cap_cmim w=48u l=48u
+xrv1 v1 0 0 rhigh w=0.5u l=25u b=11
+xrv2 v2 0 0 rhigh w=0.5u l=25u b=11
+xva v1 vtune v2 0 sg13_hv_svaricap l=0.3u w=9.74u Nx=10
+xvb v1 vtune v2 0 sg13_hv_svaricap l=0.3u w=9.74u Nx=10
+xvc v1 vtune v2 0 sg13_hv_svaricap l=0.3u w=9.74u Nx=10
+xvd v1 vtune v2 0 sg13_hv_svaricap l=0.3u w=9.74u Nx=10
+xve v1 vtune v2 0 sg13_hv_svaricap l=0.3u w=9.74u Nx=10
+xvf v1 vtune v2 0 sg13_hv_svaricap l=0.3u w=9.74u Nx=10
+xvg v1 vtune v2 0 sg13_hv_svaricap l=0.3u w=9.74u Nx=10
+xvh v1 vtune v2 0 sg13_hv_svaricap l=0.3u w=9.74u Nx=9
+vp p 0 dc 0.365 ac 0.5
+vn n 0 dc 0.365 ac -0.5
+* whole tank with the pair at rest (gates at vss), buffer and detector inputs estimated
+vct ct 0 0.365
+vb vbias 0 0
+vh vhold 0 0.64
+vhb holdb 0 1.2
+xl tankp tankn ct tank_inductor
+xc tankp tankn vbias vhold holdb vtune 0 core
+cl1 tankp 0 15f
+cl2 tankn 0 15f
 * 0.5 a differential
 iac 0 tankp dc 0 ac 0.5
 iacn tankn 0 dc 0 ac 0.5
