@@ -1,16 +1,24 @@
 PYTHON ?= python3
-CONFIGS := signoff/saddle_tank.toml
+CONFIGS := signoff/saddle_tank.toml signoff/core.toml
+PYTHON_EXE ?= python3
 
-.PHONY: lo test pytest signoff crossings
+.PHONY: lo test pytest layout signoff crossings
 
 # main job: top bench at tt, lo figures
 lo:
 	signoff sim signoff/saddle_tank.toml top --corner tt
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# drawn core, its own extracted netlist and the layout picture, all under build/ but the png
+layout:
+	mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp $(PYTHON_EXE) layout/core.py
+	TMPDIR=$(CURDIR)/build/layout/tmp $(PYTHON_EXE) layout/extract.py build/layout/core.gds core cells/core.spice build/extracted/core.spice
+	$(PYTHON_EXE) layout/plot.py
 
 signoff:
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done

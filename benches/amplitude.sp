@@ -7,21 +7,21 @@ vdd vdd 0 {vdd}
 .control
 set num_threads=1
 save v(xdut.tankp) v(xdut.tankn)
-foreach d xva xvb xvc xvd xve xvf xvg xvh
+foreach d xva xvb xvc xvd xve xvf xvg
   alter @d.xdut.xcore.{$d}.dsubw[temp]=27
 end
-tran 1p 36n 0 1p
+tran 1p 48n 0 1p
 let vd = v(xdut.tankp) - v(xdut.tankn)
-meas tran pp max v(xdut.tankp) from=28n to=36n
-meas tran pm min v(xdut.tankp) from=28n to=36n
-meas tran np max v(xdut.tankn) from=28n to=36n
-meas tran nm min v(xdut.tankn) from=28n to=36n
-meas tran e1 max vd from=28n to=29n
-meas tran e2 max vd from=35n to=36n
+meas tran pp max v(xdut.tankp) from=40n to=48n
+meas tran pm min v(xdut.tankp) from=40n to=48n
+meas tran np max v(xdut.tankn) from=40n to=48n
+meas tran nm min v(xdut.tankn) from=40n to=48n
+meas tran e1 max vd from=40n to=41n
+meas tran e2 max vd from=47n to=48n
 * a ring still moving by over 2% in the window has no steady amplitude
 let drift = abs(e2 / e1 - 1)
 if drift gt 0.02
-  echo "amplitude not steady: envelope moved $&drift over 28 to 36 ns"
+  echo "amplitude not steady: envelope moved $&drift over 40 to 48 ns"
   quit 1
 end
 let amp_v = (pp - pm + np - nm) / 4

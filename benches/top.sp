@@ -9,7 +9,7 @@ set num_threads=1
 save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(xdut.xcore.g1) v(xdut.vct) v(vdd) v(vddd) i(vdd) i(vddd)
 * kit svaricap substrate diode: vj 0.1 v goes negative above about 55 c and stops
 * the transient; it hangs on the vtune source, so holding it at 27 c changes nothing else
-foreach d xva xvb xvc xvd xve xvf xvg xvh
+foreach d xva xvb xvc xvd xve xvf xvg
   alter @d.xdut.xcore.{$d}.dsubw[temp]=27
 end
 tran 1p 60n 0 1p

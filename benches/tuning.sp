@@ -16,7 +16,7 @@ foreach vt 0.1 0.45 0.8
   let n = n + 1
   alterparam vtune=$vt
   reset
-  foreach d xva xvb xvc xvd xve xvf xvg xvh
+  foreach d xva xvb xvc xvd xve xvf xvg
     alter @d.xdut.xcore.{$d}.dsubw[temp]=27
   end
   tran 1p 70n 0 1p

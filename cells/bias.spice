@@ -29,7 +29,7 @@ xs5 VBP su VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
 
 * vref, 12 ua into rppd; the cmim filters the reference noise, 0.15 us
 xm3 VREF VBP VDDD VDDD sg13_lv_pmos w=6u l=1u ng=3
-xr4 VREF VSS VSS rppd w=0.5u l=62.5u b=0
+xr4 VREF VSS VSS rppd w=0.5u l=63.5u b=0
 xc1 VREF VSS cap_cmim w=58u l=58u
 
 * vbias: pair finger at 14 ua/um, on with en

@@ -26,12 +26,6 @@ xvc v1 VTUNE v2 VSS sg13_hv_svaricap l=0.3u w=9.74u Nx=10
 xvd v1 VTUNE v2 VSS sg13_hv_svaricap l=0.3u w=9.74u Nx=10
 xve v1 VTUNE v2 VSS sg13_hv_svaricap l=0.3u w=9.74u Nx=10
 xvf v1 VTUNE v2 VSS sg13_hv_svaricap l=0.3u w=9.74u Nx=10
-xvg v1 VTUNE v2 VSS sg13_hv_svaricap l=0.3u w=9.74u Nx=10
-* trimmed for the tune range at both corners
-xvh v1 VTUNE v2 VSS sg13_hv_svaricap l=0.3u w=9.74u Nx=3
-* wire, estimated, drop once drawn
-cwp TANKP VSS 10f
-cwn TANKN VSS 10f
-cwg1 g1 VSS 3f
-cwg2 g2 VSS 3f
+* trimmed on the extracted core for the tune range at every corner
+xvg v1 VTUNE v2 VSS sg13_hv_svaricap l=0.3u w=9.74u Nx=6
 .ends

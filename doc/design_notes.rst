@@ -1,11 +1,15 @@
 Design notes
 ============
 
-Measurements of the first cut that the plan asks for, and each design failure
-met on the way with its cause and fix. Runs named "char" are hand runs of a
-characterisation deck at tt through ``benches/char/run.sh DECK`` (output in
-build/char/); runs named "sim" are ``signoff sim signoff/saddle_tank.toml BENCH
---corner CORNER`` on the schematic; all were made on 2026-12-24.
+Measurements that set the design, and each design failure met on the way with
+its cause and fix. Runs named "char" are hand runs of a characterisation deck at
+tt through ``benches/char/run.sh DECK`` (output in build/char/); runs named
+"sim" are ``signoff sim signoff/saddle_tank.toml BENCH --corner CORNER``. The
+first sections are those of the first cut (centre tap on VDD), run on
+2026-12-24 on that cut's cells; the sections from "Operating point" on are
+those of revision 2 (centre tap on the regulated rail VCT), run on 2026-12-25,
+and from the drawn core on the whole-circuit benches simulate the core's own
+extracted netlist.
 
 Amplitude against bias and supply (DR3)
 ---------------------------------------
@@ -227,6 +231,193 @@ Simulator notes
   every transient then stops at its first time point. The diode hangs between
   the VTUNE source and VSS, so the whole-circuit benches hold its instances
   at 27 C with alter; nothing else sees it.
+
+Operating point (DR15)
+----------------------
+
+Core alone with the inductor model, ideal VCT, VBIAS and VHOLD sources, the
+buffer and detector inputs as 39 fF per side (their benches' cin_ff), hold
+released at 10 ns, read over 32 to 40 ns (run: char operating_point.sp, core
+sizes of this commit, schematic wiring). VBIAS 0.574 V and VHOLD 0.640 V are the
+replica levels at 14 and 28 uA/um of pair finger at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VCT (V)
+     - VBIAS (V)
+     - pair (um)
+     - gate block (um side)
+     - VTUNE (V)
+     - single-ended peak (V)
+     - core current (mA)
+     - f (GHz)
+   * - 0.34 / 0.36 / 0.38 / 0.40
+     - 0.574
+     - 80
+     - 20
+     - 0.45
+     - 0.282 / 0.304 / 0.325 / 0.347
+     - 2.86 / 3.03 / 3.21 / 3.39
+     - 10.363 / 10.364 / 10.364 / 10.364
+   * - 0.38
+     - 0.547 / 0.574 / 0.607
+     - 80
+     - 20
+     - 0.1
+     - 0.275 / 0.311 / 0.337
+     - 2.77 / 3.30 / 3.84
+     - 9.864 / 9.844 / 9.821
+   * - 0.38
+     - 0.574
+     - 60 / 80 / 100
+     - 20
+     - 0.1
+     - 0.261 / 0.311 / 0.334
+     - 2.62 / 3.30 / 3.78
+     - 10.071 / 9.844 / 9.641
+   * - 0.38
+     - 0.574
+     - 80
+     - 14 / 20 / 28
+     - 0.1
+     - 0.260 / 0.311 / 0.330
+     - 2.93 / 3.30 / 3.54
+     - 9.965 / 9.844 / 9.769
+
+The amplitude moves 1.08 V per volt of VCT and the core current stays near
+10.5 mA per volt of amplitude whatever the width, bias density or coupling, the
+1.3 to 1.4 times ideal class B that the plan found. Power is therefore set by
+the amplitude, which VCT sets, and the window's low end at the worst corner
+sets VCT: about 0.38 V. The frequency moves 27 MHz per volt of VCT, a tenth of
+the plan's 300 MHz/V, so the rail's noise reaches the phase noise far less
+than budgeted. The lower bias density and the 60 um pair still decay at 40 ns (trend under
+1), and in hand runs of the same core at ss_cold and ff_hot made while choosing
+(not kept) 10 uA/um let the ring at VTUNE 0.1 V die at ff_hot. The hold density
+of 28 uA/um gives the held pair its gm with PMOS switches of reasonable size.
+
+Tank at rest (pair off, loads as capacitors, run: char varactor.sp): the varactor
+branch (3.5 pF coupling, svaricap at l = 0.3 um, 0.9 Mohm bias) has a Q of 50
+to 51 and 291 to 379 fF differential over the tune range; the tank's
+differential resistance is 317, 352 and 375 ohm at VTUNE 0.1, 0.45 and 0.8 V
+(loaded Q 9.9, 10.4 and 10.7), against 256 to 329 ohm of the first cut.
+
+Rail
+----
+
+A PMOS pair (4 um / 1 um, 20 uA tail from the reference) compares VCT with
+VREF; its output node is an integrator (0.28 pF through 34 kohm, zero near
+20 MHz) that drives an NMOS sink on the input of the 1:50 PMOS mirror on VDD.
+With EN the feed-forward sink adds 44 uA (2.2 mA through the pass device at
+tt, set just under the least class-B current, because the loop can only add
+current). In standby a further 4.3 pF joins the integrator through a switch,
+which moves the zero to about 0.6 MHz: there the load is only the 40 uA bleed,
+so the VCT pole and the mirror pole sit at a few hundred kHz and a few MHz.
+
+Loop gain by injection at the amplifier's reference input with the loop closed
+at DC, the pair as a resistor (114 ohm class B, 73 ohm hold), 100 pF at VCT
+(run: sim rail at each corner, final cells):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - margin standby / class B / hold (deg)
+     - crossing standby / class B / hold (MHz)
+     - rejection at 1 MHz (dB)
+     - noise at 1 MHz (nV/rtHz)
+     - VCT class B (V)
+   * - tt
+     - 57.4 / 64.6 / 57.8
+     - 3.3 / 37.3 / 58.5
+     - 35.2
+     - 124
+     - 0.371
+   * - ss_cold
+     - 61.0 / 55.3 / 54.0
+     - 4.1 / 51.3 / 62.2
+     - 36.4
+     - 109
+     - 0.350
+   * - ff_hot
+     - 72.4 / 72.8 / 67.0
+     - 1.3 / 18.0 / 37.7
+     - 29.3
+     - 135
+     - 0.381
+
+The class-B crossing is 18 MHz at ff_hot, under the plan's 30 MHz, because the
+feed-forward carries nearly all of the load there and the sink runs at a few
+uA; settling is judged by the top bench instead. The output noise is six
+times the plan's 20 nV/rtHz: most of it is the reference, whose filter is
+limited by the 2 us start-up. With the measured 27 MHz/V of the frequency on
+VCT (above) it is about 3.4 Hz/rtHz of frequency noise, -116 dBc/Hz at 1 MHz,
+under the -107 dBc/Hz that the plan gives the VCT term. VREF spreads 0.355,
+0.373 and 0.376 V over ss_cold, tt and ff_hot (startup bench), which is
+inside the 5% budget and lowers the amplitude where it is highest. Start-up
+(EN low / high): 1113 / 1080 ns at tt, 1378 / 1246 ns at ss_cold, 948 / 948 ns
+at ff_hot.
+
+Drawn core
+----------
+
+The core is drawn by layout/core.py (108.4 by 92.8 um, 10,060 um2, doc/core_layout.png),
+DRC clean with the kit's decks and LVS matched (run: signoff run signoff/core.toml).
+Magic finds 479 fF, of which 227 fF lie inside the svaricaps (Magic does not
+know the device and sees its gate-to-gate and gate-to-well capacitance as
+wiring) and 45 fF on the rhigh bodies; both are in the kit's models already.
+layout/extract.py keeps the other 207 fF on the schematic's nets and checks
+that the four parts add up to Magic's total. signoff's pex refuses a netlist
+under half of Magic's total, so the whole-circuit configuration simulates this
+netlist as the core (signoff/pending). The drawn wiring put about 22 fF on each
+tank node (10 fF estimated), 19 fF on each gate (3 fF estimated) and 27 fF on
+each varactor node, mostly the coupling caps' Metal5 plates, and lowered the
+top of the tune range by about 4%; the varactor was cut from seven groups and
+one of Nx = 3 to six groups and one of Nx = 6 on the extracted core.
+
+Crossings
+---------
+
+Each block's shortest bench at ss MOS with bcs passives (ss_bcs), ff MOS with
+wcs passives (ff_wcs) and ff at 85 C with VDD 0.85 V and VDDD 1.32 V
+(ff_hot_low_vdd), run with ``make crossings`` (configuration
+crossings/crossings.toml, outside signoff/):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, figure
+     - ss_bcs
+     - ff_wcs
+     - ff_hot_low_vdd
+   * - rail, phase margin (deg) / rejection (dB)
+     - 60.9 / 36.1
+     - 64.7 / 33.3
+     - 66.5 / 31.8
+   * - startup, EN low / high (ns)
+     - 1133 / 1077
+     - 1128 / 989
+     - 949 / 953
+   * - bias_start, hold ready (ns)
+     - 2.19
+     - 1.54
+     - 1.31
+   * - detector, error (%)
+     - 2.5
+     - 4.0
+     - 15.7 (missed)
+   * - buffer, LO swing (V) / current (mA)
+     - 0.366 / 0.40
+     - 0.399 / 0.62
+     - 0.402 / 0.57
+   * - comparator, wrong decisions
+     - 0
+     - 0
+     - 0
+CROSSING_ROWS
+The detector misses at ff_hot with VDD 0.85 V: with its gate level from VDDD
+1.32 V the followers leave saturation near the top of the 0.45 V range. The
+case is kept as the own row detector_tracking_ff_low_vdd, open in signoff/pending.
 
 Design failures
 ---------------

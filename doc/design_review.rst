@@ -1,9 +1,9 @@
 Design review table
 ===================
 
-Findings of the plan review ("saddle_tank design review of the plan") and of the
-second review, with the case that fails, the fix taken and the test or run that
-covers it. "Built" means the test exists and runs in CI; "named" means it is
+Findings of the plan review ("saddle_tank design review of the plan"), of the
+second review and of the review of revision 2 (the regulated centre tap), with
+the case that fails, the fix taken and the test or run that covers it. "Built" means the test exists and runs in CI; "named" means it is
 still to come and stands in signoff/pending.
 
 Plan review
@@ -22,8 +22,8 @@ Plan review
      - serious
      - start-up switch on VBIAS: gates climb through a 3 to 4.6 ns RC while the
        1 mV disturbance rings down, so the release amplitude can be too small
-     - PMOS start-up switches from VDD to each gate (cells/core.spice, xs1, xs2),
-       EN raised with the initial condition, gate RC 1.25 ns at tt
+     - PMOS hold switches from VHOLD to each gate (cells/core.spice, xs1, xs2;
+       revision 2, see DR11), EN raised with the initial condition
      - top bench, settle_ns, release_amp_v and release_ratio at every corner (built)
    * - DR2
      - serious
@@ -34,8 +34,9 @@ Plan review
      - serious
      - at VGS equal to threshold the tail-less pair swings toward VDD/(1+k),
        which follows VDD
-     - amplitude set by replica overdrive; measured in the first cut, see
-       Design notes, "Amplitude against bias and supply"
+     - measured in the first cut (Design notes, "Amplitude against bias and
+       supply"): not bias-set; revision 2 puts the centre tap on the regulated
+       rail VCT, which sets the supply-limited amplitude
      - tuning bench amplitude rows and pushing row (built), peak device
        voltages in the top bench (built)
    * - DR4
@@ -110,3 +111,65 @@ Second review
      - range found per supply; freq_min_ghz is the highest per-supply bottom,
        freq_max_ghz the lowest per-supply top (saddle_tank/post.py)
      - pytest cases in both orders (built); tuning bench (built)
+
+Review of revision 2
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 30 24
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - DR10
+     - serious
+     - detector replica gate at VCT leaves REP at or below 0 V and the sinks
+       crushed, so replica subtraction fails at 0.15 V
+     - followers AC-coupled through 296 fF (10.9 times the gate node), follower
+       and replica gates biased from one level of about 0.85 V from VDDD
+       (cells/detector.spice)
+     - detector_tracking at three corners with ten samples, detector_rep_level
+       and detector_det_level (built); test_mode row (named)
+   * - DR11
+     - serious
+     - hold at VHOLD = VCT leaves the pair in weak inversion at ss_cold; an NMOS
+       switch at the working hold level is off
+     - VHOLD from a replica at 28 uA/um (cells/bias.spice); PMOS hold switches
+       of 32 um, 250 ohm at ss_cold, well on VHOLD (cells/core.spice)
+     - top bench settle_ns and release_amp_v at every corner, bias_hold_ready
+       row (built); crossing runs (recorded in the Design notes); model
+       start-up margin (named)
+   * - DR12
+     - serious
+     - the pair's hold current arrives at EN while the pass device is nearly
+       off, and VCT misses release unless the decoupling is 230 to 570 pF
+     - feed-forward on with EN into the mirror input, set just under the least
+       class-B current (the loop can only add current), 100 pF of cap_cmim, and
+       a PI error amplifier whose zero sits at 20 MHz so that VCT is back within
+       20 ns (cells/rail.spice)
+     - startup row (EN low and high), top bench settling at every corner, rail
+       bench at hold load (built)
+   * - DR13
+     - serious
+     - pass gate driven from an amplifier on VDDD gives almost no rejection from
+       VDD and pushes the frequency through VCT
+     - pass device as the output of a 1:50 PMOS mirror on VDD whose input the
+       amplifier sinks, so the pass gate moves with VDD
+     - rail_rejection row and pushing row at every corner (built)
+   * - DR14
+     - moderate
+     - the test sequence counted 80 ns but needs about 11 cycles
+     - cycle table of 12 cycles in the plan
+     - test_mode row at every corner (named: the sequencer and testmode bench
+       are not built)
+   * - DR15
+     - serious
+     - power budget at the ideal class-B current; every sustaining point draws
+       1.3 to 1.4 times that
+     - operating point chosen from a characterisation (Design notes, "Operating
+       point"): VCT about 0.38 V, pair 80 um, 14 uA/um replica, svaricap at
+       l = 0.3 um, 0.9 Mohm varactor bias, lean buffer
+     - power row at tt, amplitude rows (built); phase_noise row (named)

@@ -12,19 +12,18 @@ xvc v1 vtune v2 0 sg13_hv_svaricap l=0.3u w=9.74u Nx=10
 xvd v1 vtune v2 0 sg13_hv_svaricap l=0.3u w=9.74u Nx=10
 xve v1 vtune v2 0 sg13_hv_svaricap l=0.3u w=9.74u Nx=10
 xvf v1 vtune v2 0 sg13_hv_svaricap l=0.3u w=9.74u Nx=10
-xvg v1 vtune v2 0 sg13_hv_svaricap l=0.3u w=9.74u Nx=10
-xvh v1 vtune v2 0 sg13_hv_svaricap l=0.3u w=9.74u Nx=9
-vp p 0 dc 0.365 ac 0.5
-vn n 0 dc 0.365 ac -0.5
-* whole tank with the pair at rest (gates at vss), buffer and detector inputs estimated
-vct ct 0 0.365
+xvg v1 vtune v2 0 sg13_hv_svaricap l=0.3u w=9.74u Nx=6
+vp p 0 dc 0.38 ac 0.5
+vn n 0 dc 0.38 ac -0.5
+* whole tank with the pair at rest (gates at vss), buffer and detector inputs as capacitors
+vct ct 0 0.38
 vb vbias 0 0
 vh vhold 0 0.64
 vhb holdb 0 1.2
 xl tankp tankn ct tank_inductor
 xc tankp tankn vbias vhold holdb vtune 0 core
-cl1 tankp 0 15f
-cl2 tankn 0 15f
+cl1 tankp 0 39f
+cl2 tankn 0 39f
 * 0.5 a differential
 iac 0 tankp dc 0 ac 0.5
 iacn tankn 0 dc 0 ac 0.5
