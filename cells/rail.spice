@@ -12,9 +12,10 @@ xa4 nb nb VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 xz1 x xz VSS rhigh w=0.5u l=11u b=0
 xz2 xz VSS cap_cmim w=13.5u l=13.5u
 * in standby the zero moves to 0.6 mhz: the loop there, with its low vct and
-* mirror poles, needs it; the cap holds its charge while en is high
+* mirror poles, needs it; with en high the cap is parked at vss, so no node floats
 xz3 xz enb xy VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xz4 xy VSS cap_cmim w=62u l=62u
+xz5 xy EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * enable inverter
 xe1 enb EN VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
 xe2 enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

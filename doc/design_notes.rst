@@ -216,21 +216,20 @@ and 57.8 CPU minutes, against the plan's 30 minutes and 200 CPU minutes.
 Simulator notes
 ---------------
 
-- The comparator's sampling top plates and mid level have no DC path while
-  TEST_CLK is stopped, and its output latch holds. With reltol 1e-4 the
-  operating point then fails, ngspice falls back to a transient operating
-  point, the tank's initial condition is lost and the release amplitude cannot
-  be read. The top, tuning and comparator benches start the top plates and
-  mid level at VDDD/2 with .ic and give every logic node of the comparator its
-  idle level as a nodeset; the circuit is unchanged. At ss_cold the output
-  latch may still rest metastable at t = 0 and resolves in the transient.
-- The whole-circuit benches add rshunt of 1e12 ohm to every node, a leakage
-  far below any bias current here, so that no node is left without a DC path.
+- In the first cut the comparator's sampling plates, mid level and latch
+  floated with TEST_CLK stopped, the operating point failed and the whole-circuit
+  benches needed forty nodesets on the comparator and rshunt on every node.
+  Since revision 2 the comparator holds every node at a level with the clock
+  stopped, and the benches start from a plain operating point.
+- The benches apply the 1 mV initial condition as 0.5 fC pushed into the tank in
+  the first 10 ps. An .ic of 1 mV on the tank nodes would also start the
+  inductor with 0.4 mA (the operating point forces the voltage across its
+  series resistance), a disturbance about ten times larger.
 - The kit's sg13_hv_svaricap has a substrate diode with a junction potential
   of 0.1 V, which the temperature update drives negative above about 55 C;
   every transient then stops at its first time point. The diode hangs between
-  the VTUNE source and VSS, so the whole-circuit benches hold its instances
-  at 27 C with alter; nothing else sees it.
+  the VTUNE source and VSS, so the whole-circuit and core benches hold its
+  instances at 27 C with alter; nothing else sees it.
 
 Operating point (DR15)
 ----------------------
@@ -316,7 +315,7 @@ so the VCT pole and the mirror pole sit at a few hundred kHz and a few MHz.
 
 Loop gain by injection at the amplifier's reference input with the loop closed
 at DC, the pair as a resistor (114 ohm class B, 73 ohm hold), 100 pF at VCT
-(run: sim rail at each corner, final cells):
+(run: sim rail at each corner, cells of this commit):
 
 .. list-table::
    :header-rows: 1
@@ -328,35 +327,36 @@ at DC, the pair as a resistor (114 ohm class B, 73 ohm hold), 100 pF at VCT
      - noise at 1 MHz (nV/rtHz)
      - VCT class B (V)
    * - tt
-     - 57.4 / 64.6 / 57.8
-     - 3.3 / 37.3 / 58.5
-     - 35.2
+     - 57.6 / 63.9 / 57.4
+     - 3.4 / 38.3 / 59.1
+     - 35.4
      - 124
-     - 0.371
+     - 0.377
    * - ss_cold
-     - 61.0 / 55.3 / 54.0
-     - 4.1 / 51.3 / 62.2
+     - 61.2 / 55.3 / 54.6
+     - 4.1 / 51.6 / 61.4
      - 36.4
      - 109
-     - 0.350
+     - 0.356
    * - ff_hot
-     - 72.4 / 72.8 / 67.0
-     - 1.3 / 18.0 / 37.7
-     - 29.3
-     - 135
-     - 0.381
+     - 72.2 / 71.0 / 66.5
+     - 1.4 / 19.3 / 38.4
+     - 30.2
+     - 137
+     - 0.386
 
-The class-B crossing is 18 MHz at ff_hot, under the plan's 30 MHz, because the
+The class-B crossing is 19 MHz at ff_hot, under the plan's 30 MHz, because the
 feed-forward carries nearly all of the load there and the sink runs at a few
 uA; settling is judged by the top bench instead. The output noise is six
 times the plan's 20 nV/rtHz: most of it is the reference, whose filter is
 limited by the 2 us start-up. With the measured 27 MHz/V of the frequency on
-VCT (above) it is about 3.4 Hz/rtHz of frequency noise, -116 dBc/Hz at 1 MHz,
-under the -107 dBc/Hz that the plan gives the VCT term. VREF spreads 0.355,
-0.373 and 0.376 V over ss_cold, tt and ff_hot (startup bench), which is
-inside the 5% budget and lowers the amplitude where it is highest. Start-up
-(EN low / high): 1113 / 1080 ns at tt, 1378 / 1246 ns at ss_cold, 948 / 948 ns
-at ff_hot.
+VCT (above) it is about 3.7 Hz/rtHz of frequency noise, -112 dBc/Hz at 1 MHz,
+under the -107 dBc/Hz that the plan gives the VCT term. VCT at the class-B load
+spreads 0.356, 0.377 and 0.386 V over ss_cold, tt and ff_hot, 8% in all
+against the plan's 5%; it runs low where the pair's amplitude runs high, and the
+amplitude window holds at every corner. Start-up (EN low / high, CI run of
+2026-12-25): 1119 / 1087 ns at tt, 1384 / 1255 ns at ss_cold, 952 / 952 ns at
+ff_hot.
 
 Drawn core
 ----------
@@ -381,7 +381,10 @@ Crossings
 Each block's shortest bench at ss MOS with bcs passives (ss_bcs), ff MOS with
 wcs passives (ff_wcs) and ff at 85 C with VDD 0.85 V and VDDD 1.32 V
 (ff_hot_low_vdd), run with ``make crossings`` (configuration
-crossings/crossings.toml, outside signoff/):
+crossings/crossings.toml, outside signoff/) on 2026-12-25. The rail, startup,
+bias_start, detector, buffer and comparator rows were run before the last
+trims of VREF (+2.4%), the rail's standby switch and the varactor; amplitude and
+core_tune ran on the cells of this commit.
 
 .. list-table::
    :header-rows: 1
@@ -414,7 +417,20 @@ crossings/crossings.toml, outside signoff/):
      - 0
      - 0
      - 0
-CROSSING_ROWS
+   * - amplitude, single-ended class B at mid tune (V)
+     - 0.310
+     - 0.284
+     - 0.313
+   * - core_tune, top of the tune range on the extracted core (GHz)
+     - 10.472
+     - 10.252
+     - 10.407
+
+The ff MOS with wcs passives crossing keeps the top of the range above
+10.2 GHz by only 0.5%, against the plan's 1% (the MIM corner raises the
+coupling and gate caps); the bottom of the range was not run at the crossings,
+because the tuning bench is the longest of all.
+
 The detector misses at ff_hot with VDD 0.85 V: with its gate level from VDDD
 1.32 V the followers leave saturation near the top of the 0.45 V range. The
 case is kept as the own row detector_tracking_ff_low_vdd, open in signoff/pending.
@@ -465,3 +481,71 @@ Design failures
    * - top and tuning benches stopped at t = 0 at ff_hot
      - kit svaricap substrate diode above 55 C (simulator notes)
      - diode instances held at 27 C in the benches
+
+Revision 2:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - ring at VTUNE 0.1 V decayed after release (60 um pair, VBIAS 0.55 V)
+     - class B below the sustaining edge at the lowest tank resistance
+     - 80 um pair, replica at 14 uA/um of finger
+   * - held gates reached VHOLD only 5 to 10 ns after EN, the disturbance
+       decayed first
+     - 8 um hold switches slew the 0.75 pF gate nodes in saturation
+     - 32 um switches, 250 ohm at ss_cold; gates ready in 1.3 to 2.6 ns
+   * - VCT 0.33 to 0.43 V over corners and load (first rail cut)
+     - one-stage loop with a DC gain near 2 against the pair's 110 ohm
+     - error amplifier output made an integrator with a zero (PI)
+   * - standby phase margin 25 degrees
+     - with only the bleed as load the VCT and mirror poles fall to a few
+       hundred kHz and a few MHz, near the PI zero
+     - 4.3 pF more on the integrator in standby, switched by EN
+   * - VCT rose to 0.42 to 0.54 V during hold and recovered in 50 ns
+     - feed-forward above the load: the loop can only add current
+     - feed-forward from the reference's VBP at about 85% of the least
+       class-B current; the extra hold feed-forward removed
+   * - 200 MHz/V of apparent pushing
+     - VCT still recovering from the hold in the tuning windows (zero at
+       2.5 MHz, weak-inversion input pair slewing the integrator)
+     - strong-inversion input pair, zero near 20 MHz; pushing 36 to 96 MHz/V
+   * - 64 nV/rtHz at VCT from the reference
+     - reference start-up sink too strong, start-up device half on
+     - weak sink lengthened to 60 um, start-up fully off
+   * - VCT 2.2 to 2.8 us after the supply ramp
+     - RC filters in series in the reference and rail bias
+     - rail bias filters removed, VREF cap halved; 0.95 to 1.38 us
+   * - drawn core 4% low at the top of the tune range
+     - 22 fF per tank node, 19 fF per gate and 27 fF per varactor node drawn,
+       against 10, 3 and 0 fF estimated
+     - varactor cut from 7.3 to 6.6 groups on the extracted core
+   * - own extraction refused by signoff's pex
+     - Magic counts the svaricap's and rhigh's own capacitance as wiring
+     - stands open as a tool row; whole circuit simulates the own extraction
+   * - amplitude bench not steady by 36 ns in 5 of 10 mismatch samples
+     - VCT still settling
+     - bench runs 48 ns, window 40 to 48 ns
+   * - detector with a 0.5 pF hold read 0.44 to 0.52 of the amplitude
+     - hold settles with C UT / I, about 1 ns, against 1.4 ns steps
+     - 250 fF hold and 5 ns steps
+   * - detector reading curved, 5.6 to 7.3% nominal error
+     - equal sinks
+     - DET sink 6/7 of the replica's, 2.1 to 4.0%
+   * - class-A buffer gave 0.23 to 0.27 V of LO swing within 0.72 mA
+     - slewing 44 fF per side
+     - sinks AC-coupled to the opposite follower gate (class AB), 0.41 to
+       0.59 mA
+   * - comparator 7 wrong decisions at ss_cold; whole-circuit operating
+       point needed 40 nodesets on it
+     - reset phase inside the high phase, slow StrongARM at 1.08 V; floating
+       plates, mid level and latch with the clock stopped
+     - clock-stop detector holding the front end in reset and clearing the
+       latch, body-tied PMOS bottom-plate switches, preamplifier, StrongARM
+       resetting while CLK is low; 0 errors at every corner and 10 samples
+   * - detector error 15.7% at ff, 85 C, VDD 0.85 V (crossing run)
+     - followers out of saturation at the top of the 0.45 V range
+     - open, own row detector_tracking_ff_low_vdd in signoff/pending

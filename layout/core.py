@@ -1,8 +1,4 @@
-"""Draw the LC core of cells/core.spice into build/layout/core.gds (top cell core).
-
-Run from the project root: TMPDIR=build/layout/tmp $PYTHON_EXE layout/core.py
-The cell is mirror-symmetric about x = 0: TANKP, g2 and v1 on the left, TANKN, g1 and v2 on the right.
-"""
+# mirror-symmetric about x = 0: TANKP, g2 and v1 on the left, TANKN, g1 and v2 on the right
 import os
 import sys
 

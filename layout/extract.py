@@ -1,10 +1,4 @@
-"""Write the core's own extracted netlist: the schematic's devices, proved equal to the layout by the kit's
-KLayout LVS, plus Magic's wiring capacitance mapped onto the schematic's nets.
-
-Magic finds no IHP svaricap, so its netlist cannot stand for the core; its capacitances can.
-Run from the project root with $PYTHON_EXE and TMPDIR set:
-    layout/extract.py build/layout/core.gds core cells/core.spice build/extracted/core.spice
-"""
+# magic finds no svaricap, so its netlist cannot stand for the core; its capacitances can
 import argparse
 import os
 import re

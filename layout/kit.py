@@ -1,8 +1,4 @@
-"""Drawing helpers for IHP SG13G2 cells with klayout.db and the kit's PCells (library SG13_dev).
-
-Run with $PYTHON_EXE, TMPDIR pointed into a build folder (the PCells write temporary files).
-Coordinates are in um.
-"""
+# run with $PYTHON_EXE and TMPDIR in a build folder: the pcells write temporary files
 import os
 import sys
 

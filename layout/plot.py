@@ -1,7 +1,4 @@
-"""Render build/layout/core.gds to doc/core_layout.png with the kit's layer colours.
-
-Run from the project root with $PYTHON_EXE after layout/core.py. The PNG is generated: do not edit it.
-"""
+# doc/core_layout.png is generated here from build/layout/core.gds; do not edit it
 import os
 import sys
 
