@@ -213,6 +213,11 @@ and its longest single run, well inside signoff's 30 minute limit. The
 whole CI run (.ci/run on a clean clone, 8 cores, 2026-12-24) took 16 min 53 s
 and 57.8 CPU minutes, against the plan's 30 minutes and 200 CPU minutes.
 
+The whole CI run of revision 2 (.ci/run on a clean clone with an empty HOME,
+8 cores, 2026-12-25) took 13 min 39 s and 81 CPU minutes, the drawn core, its
+extraction and both configurations included, against the plan's 30 minutes and
+200 CPU minutes.
+
 Simulator notes
 ---------------
 
