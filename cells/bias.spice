@@ -12,8 +12,8 @@ xe1 enb EN VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
 xe2 enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * reference, always on: 4 ua unit = (vsg_p - vgs_n) / rc
-* the pmos and nmos gate-source voltages move alike over the corners, so their
-* difference across rppd gives a nearly corner-free current and vref
+* the unit runs about 25% low at ss_cold and high at ff_hot; vref, three units
+* into a like rppd, spreads 8%
 xr1 VSS VSS rb rb sg13_lv_pmos w=10u l=1u ng=1
 xr2 VBP rb rc VSS sg13_lv_nmos w=10u l=2u ng=1
 xr3 rc VSS VSS rppd w=0.5u l=89u b=0

@@ -1,5 +1,5 @@
 .subckt rail VDD VDDD VSS EN VREF VBP VCT
-* vbp is the reference's pmos gate, 4 ua a 2 um / 1 um device at every corner
+* vbp is the reference's pmos gate: 4 ua in a 2 um / 1 um device at tt, 25% less at ss_cold and more at ff_hot
 
 * error amplifier, pmos pair at the 0.37 v inputs, 20 ua tail
 * the pair runs in strong inversion: more tail current per gm slews the integrator faster
@@ -8,10 +8,10 @@ xa1 x VCT vt vt sg13_lv_pmos w=4u l=1u ng=2
 xa2 nb VREF vt vt sg13_lv_pmos w=4u l=1u ng=2
 xa3 x nb VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 xa4 nb nb VSS VSS sg13_lv_nmos w=4u l=2u ng=2
-* integrator with a zero at 20 mhz: vct back at vref within 20 ns of a load step
+* integrator with a zero near 18 mhz: vct back at vref within 20 ns of a load step
 xz1 x xz VSS rhigh w=0.5u l=11u b=0
 xz2 xz VSS cap_cmim w=13.5u l=13.5u
-* in standby the zero moves to 0.6 mhz: the loop there, with its low vct and
+* in standby the zero moves to 0.8 mhz: the loop there, with its low vct and
 * mirror poles, needs it; with en high the cap is parked at vss, so no node floats
 xz3 xz enb xy VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xz4 xy VSS cap_cmim w=62u l=62u
@@ -23,12 +23,12 @@ xe2 enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * sink on the mirror input
 xs1 pg x VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
 
-* feed-forward with en: 44 ua, 2.2 ma through the pass device at tt; the unit
-* runs 25% high at ff_hot, where this stays just under the class-b current
+* feed-forward with en: 44 ua, 2.2 ma through the pass device at tt; with the
+* unit 25% high at ff_hot this stays just under the class-b current there
 xw1 wn VBP VDDD VDDD sg13_lv_pmos w=2u l=1u ng=1
 xw2 wn wn VSS VSS sg13_lv_nmos w=2u l=1u ng=1
-xw5 fs wn VSS VSS sg13_lv_nmos w=22u l=1u ng=11
-xw6 pg EN fs VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xw3 fs wn VSS VSS sg13_lv_nmos w=22u l=1u ng=11
+xw4 pg EN fs VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * mirror 1:50 on vdd
 xp1 pg pg VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5

@@ -310,12 +310,12 @@ Rail
 ----
 
 A PMOS pair (4 um / 1 um, 20 uA tail from the reference) compares VCT with
-VREF; its output node is an integrator (0.28 pF through 34 kohm, zero near
-20 MHz) that drives an NMOS sink on the input of the 1:50 PMOS mirror on VDD.
+VREF; its output node is an integrator (0.27 pF through 33 kohm, zero near
+18 MHz) that drives an NMOS sink on the input of the 1:50 PMOS mirror on VDD.
 With EN the feed-forward sink adds 44 uA (2.2 mA through the pass device at
 tt, set just under the least class-B current, because the loop can only add
-current). In standby a further 4.3 pF joins the integrator through a switch,
-which moves the zero to about 0.6 MHz: there the load is only the 40 uA bleed,
+current). In standby a further 5.8 pF joins the integrator through a switch,
+which moves the zero to about 0.8 MHz: there the load is only the 40 uA bleed,
 so the VCT pole and the mirror pole sit at a few hundred kHz and a few MHz.
 
 Loop gain by injection at the amplifier's reference input with the loop closed
@@ -509,7 +509,7 @@ Revision 2:
    * - standby phase margin 25 degrees
      - with only the bleed as load the VCT and mirror poles fall to a few
        hundred kHz and a few MHz, near the PI zero
-     - 4.3 pF more on the integrator in standby, switched by EN
+     - 5.8 pF more on the integrator in standby, switched by EN
    * - VCT rose to 0.42 to 0.54 V during hold and recovered in 50 ns
      - feed-forward above the load: the loop can only add current
      - feed-forward from the reference's VBP at about 85% of the least
@@ -517,7 +517,7 @@ Revision 2:
    * - 200 MHz/V of apparent pushing
      - VCT still recovering from the hold in the tuning windows (zero at
        2.5 MHz, weak-inversion input pair slewing the integrator)
-     - strong-inversion input pair, zero near 20 MHz; pushing 36 to 96 MHz/V
+     - strong-inversion input pair, zero near 18 MHz; pushing 68 to 98 MHz/V
    * - 64 nV/rtHz at VCT from the reference
      - reference start-up sink too strong, start-up device half on
      - weak sink lengthened to 60 um, start-up fully off

@@ -148,7 +148,7 @@ Review of revision 2
        off, and VCT misses release unless the decoupling is 230 to 570 pF
      - feed-forward on with EN into the mirror input, set just under the least
        class-B current (the loop can only add current), 100 pF of cap_cmim, and
-       a PI error amplifier whose zero sits at 20 MHz so that VCT is back within
+       a PI error amplifier whose zero sits near 18 MHz so that VCT is back within
        20 ns (cells/rail.spice)
      - startup row (EN low and high), top bench settling at every corner, rail
        bench at hold load (built)
