@@ -2,13 +2,13 @@ PYTHON ?= python3
 CONFIGS := signoff/saddle_tank.toml signoff/core.toml
 PYTHON_EXE ?= python3
 
-.PHONY: lo test pytest layout signoff crossings
+.PHONY: lo test pytest layout cosim signoff crossings sequencer flow
 
 # main job: top bench at tt, lo figures
 lo:
 	signoff sim signoff/saddle_tank.toml top --corner tt
 
-test: pytest layout signoff
+test: pytest layout cosim signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -19,6 +19,20 @@ layout:
 	TMPDIR=$(CURDIR)/build/layout/tmp $(PYTHON_EXE) layout/core.py
 	TMPDIR=$(CURDIR)/build/layout/tmp $(PYTHON_EXE) layout/extract.py build/layout/core.gds core cells/core.spice build/extracted/core.spice
 	$(PYTHON_EXE) layout/plot.py
+
+# the two sequencers that the testmode bench runs in icarus through d_cosim
+cosim: build/rtl/testmode.vvp
+
+build/rtl/testmode.vvp: rtl/sequencer.sv benches/testmode_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s testmode_cosim -o $@ $^
+
+# test sequencer: self-checking bench with the reset test, and the stock flow
+sequencer:
+	rtl/tb/run.sh build/sequencer
+
+flow:
+	flow/run.sh build/flow
 
 signoff:
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done

@@ -2,19 +2,20 @@
 * vbp is the reference's pmos gate: 4 ua in a 2 um / 1 um device at tt, 25% less at ss_cold and more at ff_hot
 
 * error amplifier, pmos pair at the 0.37 v inputs, 20 ua tail
-* the pair runs in strong inversion: more tail current per gm slews the integrator faster
+* the pair is wide, in weak inversion: its input noise is most of vct's at 1 mhz,
+* which the varactors see through their coupling caps
 xt1 vt VBP VDDD VDDD sg13_lv_pmos w=10u l=1u ng=5
-xa1 x VCT vt vt sg13_lv_pmos w=4u l=1u ng=2
-xa2 nb VREF vt vt sg13_lv_pmos w=4u l=1u ng=2
+xa1 x VCT vt vt sg13_lv_pmos w=40u l=0.5u ng=8
+xa2 nb VREF vt vt sg13_lv_pmos w=40u l=0.5u ng=8
 xa3 x nb VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 xa4 nb nb VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 * integrator with a zero near 18 mhz: vct back at vref within 20 ns of a load step
-xz1 x xz VSS rhigh w=0.5u l=11u b=0
-xz2 xz VSS cap_cmim w=13.5u l=13.5u
+xz1 x xz VSS rhigh w=0.5u l=3.3u b=0
+xz2 xz VSS cap_cmim w=24.6u l=24.6u
 * in standby the zero moves to 0.8 mhz: the loop there, with its low vct and
 * mirror poles, needs it; with en high the cap is parked at vss, so no node floats
 xz3 xz enb xy VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xz4 xy VSS cap_cmim w=62u l=62u
+xz4 xy VSS cap_cmim w=113u l=113u
 xz5 xy EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * enable inverter
 xe1 enb EN VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1

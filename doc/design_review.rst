@@ -90,9 +90,10 @@ Second review
    * - 1
      - top and tuning run on the schematic core, so rows binding on the
        extracted core can pass before wiring is added
-     - top and tuning will instantiate the extracted core once drawn;
-       settling, amplitude, tune and pushing rows stay pending until then
-     - still open, listed in signoff/pending (drawn_core)
+     - the core is drawn; every whole-circuit bench simulates its own
+       extracted netlist (the configuration's core cell), since signoff's
+       extraction refuses it (signoff/pending, core:pex)
+     - top, tuning, amplitude and core_tune benches on the extracted core (built)
    * - 2
      - a synchronous sequencer reset leaves THOLD at its power-up value with
        TEST_CLK stopped, holding the gates at VDD

@@ -1,7 +1,7 @@
 """Datasheet plots from signoff run folders: python3 doc/plots.py [SPEC_DIR]
 
 SPEC_DIR is the spec folder of a signoff run or sim (default build/signoff/saddle_tank/spec).
-Writes doc/top_tt.png and doc/tuning_tt.png; each says in its footer that it was made here.
+Writes doc/top_tt.png, doc/tuning.png, doc/detector.png and doc/phase_noise.png; each says in its footer that it was made here.
 """
 import os
 import sys
@@ -19,6 +19,10 @@ from saddle_tank.waves import read_wrdata  # noqa: E402
 
 OUT = os.path.dirname(os.path.abspath(__file__))
 TUNES = (0.1, 0.45, 0.8)
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLORS = ("tab:blue", "tab:orange", "tab:red")
+DETECTOR_STEPS = ("d1", "d2", "d3", "d4", "d5", "d6", "d7")
+DETECTOR_GAIN = 0.6076
 
 
 def footer(fig, source):
@@ -46,23 +50,86 @@ def top_plot(spec):
 
 
 def tuning_plot(spec):
-    run = os.path.join(spec, "tuning", "tt")
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
-    points = [tune_point(run, name) for name in TUNE_FILES]
-    for supply in WINDOWS:
-        ax.plot(TUNES, [p[supply][0] * 1e-9 for p in points], "o-", label=f"VDD {supply} V")
+    for corner, color in zip(CORNERS, COLORS):
+        run = os.path.join(spec, "tuning", corner)
+        points = [tune_point(run, name) for name in TUNE_FILES]
+        for supply, style in zip(WINDOWS, ("-", "--")):
+            ax.plot(TUNES, [p[supply][0] * 1e-9 for p in points], "o" + style, color=color, ms=3,
+                    label=f"{corner}, VDD {supply} V")
     ax.axhspan(9.8, 10.2, color="0.9", label="required band")
     ax.set_xlabel("VTUNE (V)")
     ax.set_ylabel("frequency (GHz)")
-    ax.set_title("tuning at tt (extracted core)", fontsize=9)
+    ax.set_title("tuning at the three corners (extracted core)", fontsize=9)
+    ax.legend(fontsize=6, ncol=2)
+    ax.grid(True, lw=0.3)
+    footer(fig, "the tuning bench at tt, ss_cold and ff_hot")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(os.path.join(OUT, "tuning.png"))
+
+
+def detector_readings(log):
+    """(DET - REP) at each amplitude step, from the measures in the detector bench's log."""
+    found = {}
+    for line in open(log):
+        words = line.split()
+        if len(words) >= 3 and words[0] in DETECTOR_STEPS and words[1] == "=":
+            found[words[0]] = float(words[2])
+    missing = [name for name in DETECTOR_STEPS if name not in found]
+    if missing:
+        raise ValueError(f"{log}: no measure for {', '.join(missing)}")
+    return np.array([found[name] for name in DETECTOR_STEPS])
+
+
+def detector_plot(spec):
+    amplitudes = 0.15 + 0.05 * np.arange(len(DETECTOR_STEPS))
+    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for corner, color in zip(CORNERS, COLORS):
+        readings = detector_readings(os.path.join(spec, "detector", corner, "run.log"))
+        ax.plot(amplitudes, readings, "o-", color=color, ms=3, label=corner)
+    ax.plot(amplitudes, DETECTOR_GAIN * amplitudes, "k:", lw=1, label=f"gain {DETECTOR_GAIN} fixed at tt")
+    ax.set_xlabel("single-ended tank amplitude (V)")
+    ax.set_ylabel("DET - REP (V)")
+    ax.set_title("detector reading, no mismatch (schematic)", fontsize=9)
     ax.legend(fontsize=7)
     ax.grid(True, lw=0.3)
-    footer(fig, "the tuning bench at tt")
+    footer(fig, "the detector bench at tt, ss_cold and ff_hot")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
-    fig.savefig(os.path.join(OUT, "tuning_tt.png"))
+    fig.savefig(os.path.join(OUT, "detector.png"))
+
+
+def phase_noise_table(path):
+    """Offset and the named columns of the model bench's phase-noise table."""
+    lines = [line for line in open(path) if line.startswith("#")]
+    names = lines[-1][1:].split()
+    data = np.loadtxt(path, comments="#", ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 2:
+        raise ValueError(f"{path}: {data.shape} values against columns {names}")
+    return dict(zip(names, data.T))
+
+
+def phase_noise_plot(spec):
+    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for corner, color in zip(CORNERS, COLORS):
+        table = phase_noise_table(os.path.join(spec, "model", corner, "phase_noise.txt"))
+        ax.semilogx(table["offset_hz"], table["total"], color=color, label=f"total, {corner}")
+    table = phase_noise_table(os.path.join(spec, "model", "tt", "phase_noise.txt"))
+    for term, style in (("vct", "--"), ("vbias", "-."), ("leeson", ":")):
+        ax.semilogx(table["offset_hz"], table[term], style, color="0.4", lw=0.8, label=f"{term} term, tt")
+    ax.plot([1e6], [-98], "kv", ms=5, label="limit at 1 MHz")
+    ax.set_xlabel("offset (Hz)")
+    ax.set_ylabel("dBc/Hz")
+    ax.set_title("phase noise, model estimate on .noise", fontsize=9)
+    ax.legend(fontsize=6, ncol=2)
+    ax.grid(True, which="both", lw=0.3)
+    footer(fig, "the model bench at tt, ss_cold and ff_hot")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(os.path.join(OUT, "phase_noise.png"))
 
 
 if __name__ == "__main__":
     spec = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/saddle_tank/spec"
     top_plot(spec)
     tuning_plot(spec)
+    detector_plot(spec)
+    phase_noise_plot(spec)

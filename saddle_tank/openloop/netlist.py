@@ -1,0 +1,95 @@
+import re
+
+from ..waves import MeasureError
+
+CUT_PORT = "GATEIN"
+VARACTOR_PORTS = ("V1REF", "V2REF")
+
+
+def subcircuit(text, name):
+    """Header fields and body lines of one subcircuit of a netlist."""
+    lines = join_continuations(text)
+    starts = [i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{name}\s", line + " ", re.I)]
+    if len(starts) != 1:
+        raise MeasureError(f"netlist: {len(starts)} definitions of subcircuit {name}, expected one")
+    start = starts[0]
+    for end in range(start + 1, len(lines)):
+        if re.match(r"\.ends\b", lines[end], re.I):
+            return lines[start].split(), lines[start + 1:end]
+    raise MeasureError(f"netlist: subcircuit {name} has no .ends")
+
+
+def join_continuations(text):
+    """Netlist lines with '+' continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError("netlist: continuation before any line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def nodes(line, count):
+    """Name and first count nodes of an instance line, nodes upper case."""
+    fields = line.split()
+    if len(fields) < count + 2:
+        raise MeasureError(f"netlist: too few fields in {line!r}")
+    return fields[0], [f.upper() for f in fields[1:count + 1]], fields[count + 1:]
+
+
+def only(found, what):
+    """The single match, or an error naming what was looked for."""
+    if len(found) != 1:
+        raise MeasureError(f"core netlist: {len(found)} {what}, expected one")
+    return found[0]
+
+
+def open_core(text):
+    """The core subcircuit as core_open: m1's gate block cut from TANKN onto its own port,
+    and the two varactor-bias resistors returned to their own ports instead of VSS."""
+    header, body = subcircuit(text, "core")
+    out = []
+    cut, returns = [], []
+    for line in body:
+        kind = line[0].lower()
+        if kind == "x" and "cap_cmim" in line.lower().split():
+            name, pins, rest = nodes(line, 2)
+            if set(pins) == {"TANKN", "G1"}:
+                cut.append(name)
+                line = " ".join([name] + [CUT_PORT if p == "TANKN" else p for p in pins] + rest)
+        elif kind == "x" and "rhigh" in line.lower().split():
+            name, pins, rest = nodes(line, 3)
+            for side, port in zip(("V1", "V2"), VARACTOR_PORTS):
+                if pins[0] == side and pins[1] == "VSS":
+                    returns.append(side)
+                    line = " ".join([name, pins[0], port, pins[2]] + rest)
+        elif kind == "c":
+            name, pins, rest = nodes(line, 2)
+            # wiring between the gate line and TANKN belongs to the gate block
+            if set(pins) == {"TANKN", "G1"}:
+                line = " ".join([name] + [CUT_PORT if p == "TANKN" else p for p in pins] + rest)
+        out.append(line)
+    only(cut, "cap_cmim from TANKN to g1")
+    if sorted(returns) != ["V1", "V2"]:
+        raise MeasureError(f"core netlist: varactor-bias rhigh found on {returns}, expected v1 and v2")
+    ports = header[2:]
+    return "\n".join([f".subckt core_open {' '.join(ports)} {CUT_PORT} {' '.join(VARACTOR_PORTS)}"]
+                     + out + [".ends"]) + "\n"
+
+
+def pair_device(text):
+    """The instance line of m1 (drain on TANKP, gate g1, source VSS) with its own nodes replaced."""
+    _, body = subcircuit(text, "core")
+    found = []
+    for line in body:
+        if line[0].lower() == "x" and "sg13_lv_nmos" in line.lower().split():
+            name, pins, rest = nodes(line, 4)
+            if pins == ["TANKP", "G1", "VSS", "VSS"]:
+                found.append(" ".join(["xpair", "drain", "gate", "0", "0"] + rest))
+    return only(found, "nmos with drain TANKP, gate g1 and source VSS")

@@ -1,0 +1,100 @@
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from saddle_tank.openloop.decks import blocks, columns, echoed, fill, finish, listing, value
+from saddle_tank.waves import MeasureError
+
+
+def test_fill_replaces_every_field():
+    text = fill("vct ct 0 @VCT@\n.include @HEADER@", {"VCT": 0.38, "HEADER": "h.spice"})
+    assert text == "vct ct 0 0.38\n.include h.spice"
+
+
+def test_fill_fails_on_missing_or_unused_fields():
+    with pytest.raises(MeasureError, match="missing"):
+        fill("@A@ @B@", {"A": 1})
+    with pytest.raises(MeasureError, match="unused"):
+        fill("@A@", {"A": 1, "B": 2})
+
+
+def test_ngspice_vector_syntax_is_not_a_field():
+    text = "alter @d.xdut.{$d}.dsubw[temp]=27"
+    assert fill(text, {}) == text
+
+
+def test_listing():
+    assert listing([0.5, 0.525]) == "0.5000 0.5250"
+
+
+def test_echoed_rows_and_counts():
+    text = "coupling 0.5 0.77\nnoise x\ncoupling 0.6 0.75\n"
+    assert echoed(text, "coupling", 2) == [[0.5, 0.77], [0.6, 0.75]]
+    with pytest.raises(MeasureError, match="2 rows of coupling, expected 3"):
+        echoed(text, "coupling", 3)
+    with pytest.raises(MeasureError, match="not a number"):
+        echoed(text, "noise", 1)
+
+
+def test_value_once_and_numeric():
+    assert value("vct = 0.377\nvbias = 0.56\n", "vct") == pytest.approx(0.377)
+    with pytest.raises(MeasureError, match="0 values"):
+        value("vbias = 0.56\n", "vct")
+    with pytest.raises(MeasureError, match="not a number"):
+        value("vct = nope\n", "vct")
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_columns_by_name_and_count(tmp_path):
+    path = write(tmp_path / "n.dat", " frequency onoise_spectrum\n 1e5 2e-8\n 1e6 1e-8\n")
+    f, density = columns(path, ["frequency", "onoise_spectrum"], 2)
+    assert np.allclose(f, [1e5, 1e6]) and np.allclose(density, [2e-8, 1e-8])
+    with pytest.raises(MeasureError, match="expected"):
+        columns(path, ["frequency", "inoise_spectrum"], 2)
+    with pytest.raises(MeasureError, match="2 rows, expected 3"):
+        columns(path, ["frequency", "onoise_spectrum"], 3)
+    with pytest.raises(MeasureError, match="cannot read"):
+        columns(tmp_path / "none.dat", ["frequency"], 1)
+    garbled = write(tmp_path / "g.dat", " frequency onoise_spectrum\n 1e5 2e-8\n 1e6\n")
+    with pytest.raises(MeasureError, match="line 3"):
+        columns(garbled, ["frequency", "onoise_spectrum"], 2)
+
+
+def test_blocks_of_an_appended_file(tmp_path):
+    block = " v-sweep i(vsense)\n 0.0 0.0\n 0.5 1e-4\n"
+    data = blocks(write(tmp_path / "t.dat", block * 3), ["v-sweep", "i(vsense)"], 3, 2)
+    assert data.shape == (3, 2, 2)
+    assert np.allclose(data[2, 1], [0.0, 1e-4])
+    with pytest.raises(MeasureError, match="3 blocks, expected 4"):
+        blocks(tmp_path / "t.dat", ["v-sweep", "i(vsense)"], 4, 2)
+    short = write(tmp_path / "s.dat", block + " v-sweep i(vsense)\n 0.0 0.0\n")
+    with pytest.raises(MeasureError, match="1 rows"):
+        blocks(short, ["v-sweep", "i(vsense)"], 2, 2)
+
+
+def run(tmp_path, code, lines):
+    log = open(tmp_path / "x.log", "w")
+    script = "import sys\n" + "".join(f"print({line!r})\n" for line in lines) + f"sys.exit({code})\n"
+    return finish(subprocess.Popen([sys.executable, "-c", script], stdout=log, stderr=subprocess.STDOUT), log)
+
+
+def test_finish_passes_a_clean_log(tmp_path):
+    assert "vct = 0.377" in run(tmp_path, 0, ["vct = 0.377"])
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector onoise_spectrum", "doAnalyses: TRAN:  Timestep too small",
+                                  "    Simulation interrupted due to error!"])
+def test_finish_fails_on_an_error_line(tmp_path, line):
+    with pytest.raises(MeasureError):
+        run(tmp_path, 0, ["vct = 0.377", line])
+
+
+def test_finish_fails_on_an_exit_code(tmp_path):
+    with pytest.raises(MeasureError, match="exit 1"):
+        run(tmp_path, 1, ["vct = 0.377"])

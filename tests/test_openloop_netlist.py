@@ -1,0 +1,59 @@
+import pytest
+
+from saddle_tank.openloop.netlist import open_core, pair_device, subcircuit
+from saddle_tank.waves import MeasureError
+
+CORE = """* a core as the extraction writes it
+.subckt core TANKP TANKN VBIAS VHOLD HOLDB VTUNE VSS
+xm1 TANKP g1 VSS VSS sg13_lv_nmos w=80u l=0.13u ng=40
+xm2 TANKN g2 VSS VSS sg13_lv_nmos w=80u l=0.13u ng=40
+xcg1 TANKN g1 cap_cmim w=20u l=20u
+xcg2 TANKP g2 cap_cmim w=20u l=20u
+xrv1 v1 VSS VSS rhigh w=0.5u l=25u
++ b=11
+xrv2 v2 VSS VSS rhigh w=0.5u l=25u b=11
+cwire2 G1 TANKN 4.57e-15
+cwire3 G1 TANKP 1.64e-15
+.ends
+.subckt other A B
+r1 A B 1k
+.ends
+"""
+
+
+def test_cut_at_m1_gate_block():
+    text = open_core(CORE)
+    header, body = subcircuit(text, "core_open")
+    assert header[2:] == ["TANKP", "TANKN", "VBIAS", "VHOLD", "HOLDB", "VTUNE", "VSS", "GATEIN", "V1REF", "V2REF"]
+    assert "xcg1 GATEIN G1 cap_cmim w=20u l=20u" in body
+    assert "xcg2 TANKP g2 cap_cmim w=20u l=20u" in body
+    assert "cwire2 G1 GATEIN 4.57e-15" in body
+    assert "cwire3 G1 TANKP 1.64e-15" in body
+    assert "xrv1 V1 V1REF VSS rhigh w=0.5u l=25u b=11" in body
+    assert "xrv2 V2 V2REF VSS rhigh w=0.5u l=25u b=11" in body
+
+
+def test_the_other_gate_block_is_not_cut():
+    swapped = CORE.replace("xcg1 TANKN g1", "xcg1 TANKP g1").replace("xcg2 TANKP g2", "xcg2 TANKN g2")
+    with pytest.raises(MeasureError, match="0 cap_cmim from TANKN to g1"):
+        open_core(swapped)
+
+
+def test_missing_varactor_resistor_fails():
+    with pytest.raises(MeasureError, match="varactor-bias"):
+        open_core(CORE.replace("xrv2 v2 VSS VSS", "xrv2 v2 VTUNE VSS"))
+
+
+def test_pair_device_is_m1():
+    assert pair_device(CORE) == "xpair drain gate 0 0 sg13_lv_nmos w=80u l=0.13u ng=40"
+    with pytest.raises(MeasureError, match="0 nmos"):
+        pair_device(CORE.replace("xm1 TANKP g1", "xm1 TANKN g1"))
+
+
+def test_missing_or_doubled_subcircuit_fails():
+    with pytest.raises(MeasureError, match="0 definitions"):
+        subcircuit(CORE, "rail")
+    with pytest.raises(MeasureError, match="2 definitions"):
+        subcircuit(CORE + CORE, "core")
+    with pytest.raises(MeasureError, match="no .ends"):
+        subcircuit(CORE.split(".ends")[0], "core")
