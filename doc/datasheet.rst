@@ -122,7 +122,120 @@ more than 1 us, because the hold swing is larger than the class-B swing.
 Electrical characteristics
 --------------------------
 
-FIGURES
+Figures from the CI run of cc6294e (``signoff run signoff/saddle_tank.toml``).
+"Extracted" means the whole circuit with the drawn core's own extracted netlist
+and the other blocks as schematic; "schematic" means the block's schematic
+alone or in its bench; "model" means the open-loop model, an estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - source
+   * - LO swing at 30 fF, differential peak (V)
+     - >= 0.3
+     - 0.466
+     - 0.376
+     - 0.493
+     - extracted
+   * - settling from EN, within 10% (ns)
+     - <= 30
+     - 21.8
+     - 18.8
+     - 10.3
+     - extracted
+   * - class-B amplitude over tune and supply, single-ended peak (V)
+     - 0.25 to 0.40
+     - 0.277 to 0.317
+     - 0.258 to 0.298
+     - 0.275 to 0.317
+     - extracted
+   * - tune range at both supply ends (GHz)
+     - covers 9.8 to 10.2
+     - 9.556 to 10.367
+     - 9.511 to 10.326
+     - 9.626 to 10.426
+     - extracted
+   * - pushing, 0.85 to 0.95 V (MHz/V)
+     - <= 150
+     - 64.6
+     - 32.0
+     - 76.7
+     - extracted
+   * - total power, normal operation (mW)
+     - <= 4 at tt
+     - 3.75
+     - 3.15
+     - 4.23
+     - extracted
+   * - standby power, EN low (mW)
+     - <= 0.15 at tt (plan)
+     - 0.121
+     -
+     -
+     - schematic
+   * - phase noise at 1 MHz (dBc/Hz)
+     - <= -98
+     - -91.2
+     - -91.4
+     - -90.4
+     - model, estimate; unmet
+   * - loaded Q
+     -
+     - 7.27
+     - 7.48
+     - 7.21
+     - model
+   * - start-up margin at the hold level (dB)
+     -
+     - 5.4
+     - 5.5
+     - 5.0
+     - model
+   * - model amplitude against the transient (%)
+     - <= 10
+     - 1.0
+     - 0.6
+     - 0.7
+     - model
+   * - detector tracking, worst of 10 samples (%)
+     - <= 15
+     - 7.7
+     - 6.8
+     - 9.5
+     - schematic
+   * - VCT start-up from the supply ramp, EN low / high (ns)
+     - <= 2000
+     - 1037 / 991
+     - 1378 / 1199
+     - 861 / 883
+     - schematic
+   * - rail phase margin, worst of three loads (deg)
+     - >= 45
+     - 57.4
+     - 53.8
+     - 59.4
+     - schematic
+   * - test mode, wrong or missing bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - frequency at mid tune (GHz)
+     -
+     - 10.03
+     - 9.99
+     - 10.09
+     - extracted
+
+The power at ff_hot (4.23 mW) is above 4 mW; the specification states power at
+typical only. The sequencer's slack is 1.93 ns (setup, slow corner) and 0.12 ns
+(hold, fast corner) with a 5% derate, routed with no violation.
 
 Curves
 ------
@@ -210,7 +323,7 @@ oscillator settled in class B. The test-mode bench starts each part with EN
 high from its operating point and TEST_EN at 5 ns; a TEST_EN edge closer to
 the EN edge was not characterised. EN must not rise without HOLD: with the
 pair idle the rail's feed-forward current has no load and VCT runs up to about
-0.8 V at tt until the pair starts.
+0.8 V at tt until the pair starts (Design notes, "Test mode").
 
 The sequencer is placed and routed with the kit's stock OpenROAD flow
 (flow/run.sh): 59 standard cells (15 flip-flops, 1221 um2) in a 70 by 70 um
@@ -219,4 +332,16 @@ core on a 115 by 115 um die.
 Open rows
 ---------
 
-OPEN
+signoff/pending lists what is open, with its figure:
+
+- Phase noise at 1 MHz misses -98 dBc/Hz by 7 to 8 dB at every corner (model
+  estimate). VCT and VBIAS noise reach the frequency at about 1 GHz/V at
+  1 MHz; three recorded attempts are in the Design notes.
+- The detector misses 15% at ff, 85 C, VDD 0.85 V and VDDD 1.32 V (15.7%), a
+  crossing of the specification's ranges.
+- The core configuration's extraction rows stand as tool rows: signoff's
+  extraction refuses the project's own extracted netlist, which the
+  whole-circuit benches simulate instead.
+- The circuit fault aimed at the model cannot be judged while phase noise is
+  unmet.
+- The switched-capacitor band selector is not built.

@@ -207,8 +207,23 @@ time).
      - tt only
      - 1
      - 1
+   * - model (S-parameters, .noise, 40 ns of the core; two processes)
+     - 1
+     - 100
+     - 100
+   * - testmode (two whole circuits, 123 ns, 2 ps steps)
+     - 1
+     - 380
+     - 380
+   * - sequencer (Icarus), flow (OpenROAD, two cores)
+     - once, no corner
+     - 1 and 60
+     - 61
 
-About 15 CPU minutes per corner; the tuning bench is three quarters of it
+The model, testmode, sequencer and flow rows are from single runs while the
+work was done (the testmode figure at ss_cold, the others at tt); the rest of
+the table is from the first cut. In the first cut: about 15 CPU minutes per
+corner; the tuning bench is three quarters of it
 and its longest single run, well inside signoff's 30 minute limit. The
 whole CI run (.ci/run on a clean clone, 8 cores, 2026-12-24) took 16 min 53 s
 and 57.8 CPU minutes, against the plan's 30 minutes and 200 CPU minutes.
@@ -309,18 +324,22 @@ differential resistance is 317, 352 and 375 ohm at VTUNE 0.1, 0.45 and 0.8 V
 Rail
 ----
 
-A PMOS pair (4 um / 1 um, 20 uA tail from the reference) compares VCT with
-VREF; its output node is an integrator (0.27 pF through 33 kohm, zero near
-18 MHz) that drives an NMOS sink on the input of the 1:50 PMOS mirror on VDD.
-With EN the feed-forward sink adds 44 uA (2.2 mA through the pass device at
-tt, set just under the least class-B current, because the loop can only add
-current). In standby a further 5.8 pF joins the integrator through a switch,
-which moves the zero to about 0.8 MHz: there the load is only the 40 uA bleed,
-so the VCT pole and the mirror pole sit at a few hundred kHz and a few MHz.
+A wide PMOS pair (40 um / 0.5 um, 20 uA tail from the reference, weak
+inversion) compares VCT with VREF; its output node is an integrator (0.9 pF
+through about 10 kohm, zero near 18 MHz) that drives an NMOS sink on the input
+of the 1:50 PMOS mirror on VDD. With EN the feed-forward sink adds 44 uA
+(2.2 mA through the pass device at tt, set just under the least class-B
+current, because the loop can only add current). In standby a further 19 pF
+joins the integrator through a switch, which moves the zero to about 0.8 MHz:
+there the load is only the 40 uA bleed, so the VCT pole and the mirror pole sit
+at a few hundred kHz and a few MHz. VREF reaches the rail through an RC filter
+in the bias block (0.55 Mohm, 4 pF, 70 kHz), bypassed in standby and for the
+first microseconds after power-up, so that it is settled whenever EN rises.
+The pair is wide and the filter is there for phase noise ("Phase noise" below).
 
 Loop gain by injection at the amplifier's reference input with the loop closed
 at DC, the pair as a resistor (114 ohm class B, 73 ohm hold), 100 pF at VCT
-(run: sim rail at each corner, cells of this commit):
+(run: CI run of cc6294e, rail bench at each corner):
 
 .. list-table::
    :header-rows: 1
@@ -332,36 +351,36 @@ at DC, the pair as a resistor (114 ohm class B, 73 ohm hold), 100 pF at VCT
      - noise at 1 MHz (nV/rtHz)
      - VCT class B (V)
    * - tt
-     - 57.6 / 63.9 / 57.4
-     - 3.4 / 38.3 / 59.1
-     - 35.4
-     - 124
-     - 0.377
+     - 57.4 / 64.9 / 61.6
+     - 3.4 / 39.1 / 59.5
+     - 38.9
+     - 21.4
+     - 0.388
    * - ss_cold
-     - 61.2 / 55.3 / 54.6
-     - 4.1 / 51.6 / 61.4
-     - 36.4
-     - 109
-     - 0.356
+     - 59.2 / 53.8 / 55.2
+     - 4.5 / 59.6 / 70.2
+     - 39.2
+     - 18.2
+     - 0.368
    * - ff_hot
-     - 72.2 / 71.0 / 66.5
-     - 1.4 / 19.3 / 38.4
-     - 30.2
-     - 137
-     - 0.386
+     - 59.4 / 67.2 / 68.4
+     - 1.7 / 19.4 / 36.5
+     - 35.2
+     - 27.3
+     - 0.394
 
-The class-B crossing is 19 MHz at ff_hot, under the plan's 30 MHz, because the
+The class-B crossing is under the plan's 30 MHz at ff_hot, because the
 feed-forward carries nearly all of the load there and the sink runs at a few
-uA; settling is judged by the top bench instead. The output noise is six
-times the plan's 20 nV/rtHz: most of it is the reference, whose filter is
-limited by the 2 us start-up. With the measured 27 MHz/V of the frequency on
-VCT (above) it is about 3.7 Hz/rtHz of frequency noise, -112 dBc/Hz at 1 MHz,
-under the -107 dBc/Hz that the plan gives the VCT term. VCT at the class-B load
-spreads 0.356, 0.377 and 0.386 V over ss_cold, tt and ff_hot, 8% in all
-against the plan's 5%; it runs low where the pair's amplitude runs high, and the
-amplitude window holds at every corner. Start-up (EN low / high, CI run of
-2026-12-25): 1119 / 1087 ns at tt, 1384 / 1255 ns at ss_cold, 952 / 952 ns at
-ff_hot.
+uA; settling is judged by the top bench instead. The output noise is still
+above the plan's 20 nV/rtHz at ff_hot, and the plan's budget itself is too
+loose ("Phase noise"). VCT in class B follows VREF to within a few mV; the
+narrow pair of the first rail read about 10 mV high in oscillation (the
+2f0 ripple rectified at its inputs), and VREF was trimmed up 2.7% (rppd from
+63.5 to 65.2 um) to keep the amplitudes where they were.
+
+Start-up from the 1 us supply ramp, EN low / high (same run): 1037 / 991 ns
+at tt, 1378 / 1199 ns at ss_cold, 861 / 883 ns at ff_hot. Standby power
+0.121 mW at tt.
 
 Drawn core
 ----------
@@ -386,10 +405,11 @@ Crossings
 Each block's shortest bench at ss MOS with bcs passives (ss_bcs), ff MOS with
 wcs passives (ff_wcs) and ff at 85 C with VDD 0.85 V and VDDD 1.32 V
 (ff_hot_low_vdd), run with ``make crossings`` (configuration
-crossings/crossings.toml, outside signoff/) on 2026-12-25. The rail, startup,
-bias_start, detector, buffer and comparator rows were run before the last
-trims of VREF (+2.4%), the rail's standby switch and the varactor; amplitude and
-core_tune ran on the cells of this commit.
+crossings/crossings.toml, outside signoff/) on 2026-12-25. The detector,
+buffer and comparator rows were run before the last trims of the varactor and
+the rail's standby switch; amplitude and core_tune ran on the drawn core. The
+rail, startup and bias_start rows were run again on the quieter rail and bias
+("Phase noise"), just before VREF was trimmed up 2.7%.
 
 .. list-table::
    :header-rows: 1
@@ -398,18 +418,18 @@ core_tune ran on the cells of this commit.
      - ss_bcs
      - ff_wcs
      - ff_hot_low_vdd
-   * - rail, phase margin (deg) / rejection (dB)
-     - 60.9 / 36.1
-     - 64.7 / 33.3
-     - 66.5 / 31.8
+   * - rail, phase margin (deg) / rejection (dB) / noise (nV/rtHz)
+     - 58.4 / 40.1 / 20.6
+     - 67.4 / 35.9 / 23.8
+     - 59.3 / 36.0 / 27.1
    * - startup, EN low / high (ns)
-     - 1133 / 1077
-     - 1128 / 989
-     - 949 / 953
+     - 1144 / 1050
+     - 956 / 931
+     - 856 / 878
    * - bias_start, hold ready (ns)
-     - 2.19
-     - 1.54
-     - 1.31
+     - 2.01
+     - 1.50
+     - 1.20
    * - detector, error (%)
      - 2.5
      - 4.0
@@ -439,6 +459,95 @@ because the tuning bench is the longest of all.
 The detector misses at ff_hot with VDD 0.85 V: with its gate level from VDDD
 1.32 V the followers leave saturation near the top of the 0.45 V range. The
 case is kept as the own row detector_tracking_ff_low_vdd, open in signoff/pending.
+
+Phase noise
+-----------
+
+The model bench (``python3 -m saddle_tank.openloop``) estimates phase noise at
+1 MHz as Leeson's term for the tank and pair plus FM terms, each K squared
+times the noise density from .noise over twice the offset squared. The
+sensitivities come from the model's own transient of the core: 1.22 GHz/V on
+the varactor voltage, -0.96 to -1.16 GHz/V on the gates' DC level and -12 to
+36 MHz/V on the centre tap at DC (CI run of cc6294e). At 1 MHz the centre tap acts differently: the varactor
+nodes follow the tank's common mode through the 3.5 pF coupling caps above the
+45 kHz corner of their 0.9 Mohm bias, so VCT moves the frequency by about
+1.0 GHz/V there. The 27 MHz/V used for the VCT term in the rail notes of the
+previous revision was the DC figure, and the plan's VCT budget (20 nV/rtHz,
+300 MHz/V) misses the same path.
+
+Three attempts, each run with the model bench (runs: sim model at each
+corner, or at tt where only tt is given; every figure is an estimate):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - VCT noise at 1 MHz (nV/rtHz)
+     - VBIAS noise (nV/rtHz)
+     - terms at tt: Leeson / VCT / VBIAS (dBc/Hz)
+     - total at tt / ss_cold / ff_hot (dBc/Hz)
+   * - 1, as drawn (cells of the previous revision)
+     - 124
+     - 41
+     - -106.0 / -81.0 / -89.6
+     - -78.2 / -79.0 / -77.9
+   * - 2, VREF filtered (0.55 Mohm, 4 pF, bypassed in standby) and the rail
+       pair widened to 40 um / 0.5 um
+     - 21
+     - 41
+     - -106.1 / -96.3 / -89.6
+     - -86.2 at tt
+   * - 3, also four replica fingers for VBIAS, their source gate filtered
+       (5 Mohm, 4 pF); kept
+     - 21
+     - 11
+     - -106.3 / -96.2 / -98.7
+     - -91.2 / -91.4 / -90.4
+   * - trial beyond 3, not kept: rail tail 80 uA with EN, 80 um pair, wider
+       loads, integrator retuned
+     - 12
+     - 11
+     - -106.1 / -101.2 / -98.7
+     - -93.5 at tt
+
+The trial was not kept: with four times the pair's transconductance the
+standby loop needed about 40 pF of integrator, and the rail then reached VCT
+2.46 us after the supply ramp at ss_cold, past the start-up row's 2 us; a
+standby zero of its own (a second resistor to the standby cap) left 28 to 35
+degrees of standby margin. A first VREF filter of 5 Mohm turned the rail
+pair's gate leakage into a 10 mV offset, and a bypass of the replica's filter
+loaded VBP and slowed the reference's start-up; both were dropped.
+
+The specification's -98 dBc/Hz needs VCT and VBIAS each under about 8 nV/rtHz
+at 1 MHz, with the Leeson term at -105 to -107 dBc/Hz. Within the 4 mW row the
+rail's amplifier cannot reach that, and the replica's flicker noise falls
+only with the square root of its current. The remedies lie in the tank: a
+varactor arrangement whose capacitance does not follow the tank's common mode,
+or a smaller tuning gain once the band selector exists. The row stands open
+in signoff/pending with its best figures.
+
+The describing function needs the drain swing: with the drain held at VCT
+the loop gain never falls to one, and the class-B amplitude ends where the
+drain trough nears triode. The small-signal loop gain at VBIAS is 1.2 at every
+corner, so the sustaining amplitude is zero and class B grows from any
+release amplitude; the release ratio of the plan has no finite value. At
+ss_cold the idle pair at VBIAS grows by itself (an e-folding time of 1.5 ns in
+the test-mode bench).
+
+Test mode
+---------
+
+The testmode bench runs two copies of the whole circuit in one transient of
+123 ns: one part with bench levels for a 0.2 to 0.4 V window, one with 0.4 to
+0.5 V. Icarus runs once per ngspice process, so the two parts share one
+d_cosim instance with a sequencer each (benches/testmode_cosim.sv), in place of
+the two transients of the plan. Each part starts with EN high from its
+operating point; TEST_EN rises at 5 ns and the 1 mV disturbance is given at
+the THOLD edge. The expected bits follow from the tank amplitude measured in
+each sampling phase, and a level within 15% of it stops the run. A first
+version raised EN 30 ns before THOLD: with the pair idle the feed-forward had
+no load, VCT ran up to 0.8 V at tt and the ss_cold amplitude was still a third
+low at the decisions.
 
 Design failures
 ---------------
@@ -554,3 +663,32 @@ Revision 2:
    * - detector error 15.7% at ff, 85 C, VDD 0.85 V (crossing run)
      - followers out of saturation at the top of the 0.45 V range
      - open, own row detector_tracking_ff_low_vdd in signoff/pending
+   * - phase-noise estimate -78 dBc/Hz against -98 (model bench)
+     - VCT and VBIAS noise reach the frequency at about 1 GHz/V at 1 MHz:
+       the varactor nodes follow the tank's common mode through their
+       coupling caps, and the gate bias moves the class-B amplitude
+     - VREF filtered, rail pair widened, four replica fingers with a filtered
+       source gate: -90.4 to -91.4 dBc/Hz; open ("Phase noise")
+   * - VREF 10 mV low with a 5 Mohm reference filter
+     - gate leakage of the wide rail pair through the filter resistor
+     - 0.55 Mohm and 4 pF
+   * - class-B amplitude about 3% low at every corner after the rail pair was
+       widened (amplitude_low 0.249 V at ss_cold)
+     - the narrow pair had rectified the 2f0 ripple on VCT into about 10 mV of
+       offset, which the amplitudes had been set with
+     - VREF trimmed up 2.7% (rppd 63.5 to 65.2 um): 0.258 V at ss_cold
+   * - rail at VCT only 2.46 us after the supply ramp at ss_cold (trial rail
+       with 80 uA of tail)
+     - 40 pF of integrator for the standby loop, and a bypass of the replica's
+       filter that loaded VBP
+     - trial not kept; the replica's filter has no bypass
+   * - test-mode amplitude at ss_cold a third low at the decisions
+     - EN raised 30 ns before THOLD: with the pair idle the feed-forward had no
+       load and VCT ran up to 0.8 V
+     - bench starts with EN settled; datasheet asks for normal start-up first
+   * - second transient of the testmode bench read no sequencer
+     - Icarus runs once per ngspice process
+     - both parts in one transient, one d_cosim instance with two sequencers
+   * - sequencer routing took 11 passes to clear a short (105 um die)
+     - pins on the outer power ring's via stacks
+     - 115 um die, 22.5 um round the core; routed in one pass

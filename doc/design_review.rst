@@ -3,8 +3,7 @@ Design review table
 
 Findings of the plan review ("saddle_tank design review of the plan"), of the
 second review and of the review of revision 2 (the regulated centre tap), with
-the case that fails, the fix taken and the test or run that covers it. "Built" means the test exists and runs in CI; "named" means it is
-still to come and stands in signoff/pending.
+the case that fails, the fix taken and the test or run that covers it. "Built" means the test exists and runs in CI.
 
 Plan review
 -----------
@@ -24,12 +23,14 @@ Plan review
        1 mV disturbance rings down, so the release amplitude can be too small
      - PMOS hold switches from VHOLD to each gate (cells/core.spice, xs1, xs2;
        revision 2, see DR11), EN raised with the initial condition
-     - top bench, settle_ns, release_amp_v and release_ratio at every corner (built)
+     - top bench, settle_ns and release_amp_v at every corner (built); model
+       bench sustaining amplitude, zero at every corner, so release needs no
+       minimum amplitude (built)
    * - DR2
      - serious
      - core current budgeted at 1.4 mA, power over 4 mW
      - core current and loaded Q measured; class-B budget 2.8 mA
-     - power row at tt (built); loaded Q from the model bench (named)
+     - power row at tt (built); loaded Q from the model bench, 7.2 to 7.5 (built)
    * - DR3
      - serious
      - at VGS equal to threshold the tail-less pair swings toward VDD/(1+k),
@@ -45,7 +46,8 @@ Plan review
        scales the trip point
      - switched-capacitor front end on VDDD, one input pair
        (cells/comparator.spice)
-     - comparator bench with REP at 0.25 and 0.65 V (built); test_mode row (named)
+     - comparator bench with REP at 0.25 and 0.65 V (built); test_mode row at
+       every corner (built)
    * - DR5
      - serious
      - test-mode transient and CI time over the 30 minute run limit
@@ -62,7 +64,7 @@ Plan review
      - moderate
      - coupling cap half the varactor: MIM corner dominates the tune margin
      - coupling cap at least twice the varactor's largest capacitance
-     - tuning bench at every corner (built); crossing runs (named)
+     - tuning bench at every corner (built); crossing runs, outside CI (recorded in the Design notes)
    * - DR8
      - moderate
      - buffer gate at the tank DC level clips at ss_cold
@@ -74,7 +76,8 @@ Plan review
      - hold swing near VDD stresses LV devices; THOLD held by a stopped clock
      - class-B top of 0.36 V, HOLD at most 1 us, TEST_CLK required in test
        mode
-     - peak_vgs_v, peak_vgd_v, peak_vds_v of the top bench (built); datasheet (named)
+     - peak_vgs_v, peak_vgd_v, peak_vds_v of the top bench (built); datasheet,
+       test procedure (built)
 
 Second review
 -------------
@@ -100,7 +103,9 @@ Second review
      - rule for the sequencer: reset asserted asynchronously by TEST_EN low,
        released through two flops on TEST_CLK; the Icarus test checks THOLD low
        before any clock edge
-     - not built yet, listed in signoff/pending (sequencer)
+     - sequencer bench in Icarus: reset test with the clock stopped from time
+       zero and after TEST_EN falls (built); logic fault with a synchronous
+       reset, caught by that bench (built)
    * - 3
      - buffer gates resting at VDDD put the follower source above its drain at
        VDD 0.85 V and VDDD 1.32 V
@@ -133,7 +138,7 @@ Review of revision 2
        and replica gates biased from one level of about 0.85 V from VDDD
        (cells/detector.spice)
      - detector_tracking at three corners with ten samples, detector_rep_level
-       and detector_det_level (built); test_mode row (named)
+       and detector_det_level (built); test_mode row (built)
    * - DR11
      - serious
      - hold at VHOLD = VCT leaves the pair in weak inversion at ss_cold; an NMOS
@@ -142,7 +147,7 @@ Review of revision 2
        of 32 um, 250 ohm at ss_cold, well on VHOLD (cells/core.spice)
      - top bench settle_ns and release_amp_v at every corner, bias_hold_ready
        row (built); crossing runs (recorded in the Design notes); model
-       start-up margin (named)
+       start-up margin, 5.0 to 5.5 dB (built)
    * - DR12
      - serious
      - the pair's hold current arrives at EN while the pass device is nearly
@@ -163,9 +168,11 @@ Review of revision 2
    * - DR14
      - moderate
      - the test sequence counted 80 ns but needs about 11 cycles
-     - cycle table of 12 cycles in the plan
-     - test_mode row at every corner (named: the sequencer and testmode bench
-       are not built)
+     - cycle table of 12 cycles in the plan and the datasheet; the testmode
+       bench runs the in-window and out-of-window parts as two copies of the
+       whole circuit in one 123 ns transient, since Icarus runs once per
+       ngspice process
+     - test_mode row at every corner (built)
    * - DR15
      - serious
      - power budget at the ideal class-B current; every sustaining point draws
@@ -173,4 +180,5 @@ Review of revision 2
      - operating point chosen from a characterisation (Design notes, "Operating
        point"): VCT about 0.38 V, pair 80 um, 14 uA/um replica, svaricap at
        l = 0.3 um, 0.9 Mohm varactor bias, lean buffer
-     - power row at tt, amplitude rows (built); phase_noise row (named)
+     - power row at tt, amplitude rows (built); phase_noise row (built, unmet:
+       signoff/pending, Design notes "Phase noise")

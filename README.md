@@ -2,7 +2,7 @@
 
 saddle_tank is a 10 GHz class-B cross-coupled LC VCO hard macro on IHP SG13G2, the local oscillator of an X-band transceiver. A tail-less NMOS cross-coupled pair drives a 0.5 nH differential inductor (a lumped model, outside the drawn core) whose centre tap sits on a regulated rail, VCT, about 0.38 V. The class-B amplitude is the supply-limited swing that VCT sets, and VDD reaches the tank only through the rail. PMOS switches hold the pair's gates at a replica hold level for start-up, then release them to a replica bias near threshold. Tuning is by sg13_hv_svaricap groups AC-coupled to the tank and biased from the ground-referred VTUNE pin. A source-follower buffer drives the divider; a peak detector and a switched-capacitor StrongARM comparator let production test read the amplitude.
 
-Every analog block is transistors; the core is drawn (layout/core.py), and the whole-circuit benches simulate its extracted netlist. The model, the test sequencer and the test mode are not built yet (see Open items).
+Every analog block is transistors; the core is drawn (layout/core.py), and the whole-circuit benches simulate its extracted netlist. The test sequencer is SystemVerilog (rtl/sequencer.sv), placed and routed with the kit's stock OpenROAD flow (flow/), and acts in the test-mode bench through Icarus. An open-loop model of the core (saddle_tank/openloop/) predicts amplitude, loaded Q, start-up margin and an estimate of phase noise from ngspice runs at each corner. The datasheet is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -34,53 +34,62 @@ Every analog block is transistors; the core is drawn (layout/core.py), and the w
 | HOLD | input, VDDD level | | high holds the gates at VHOLD; falling edge releases to class B; at most 1 us |
 | VTUNE | analog input | 0.1 to 0.8 V | tune, ground-referred |
 | OUTP, OUTN | analog output | | LO to the divider, 30 fF per side |
-| TEST_CLK | input, VDDD level | 100 MHz | comparator clock in test mode |
+| TEST_CLK | input, VDDD level | 100 MHz | comparator and sequencer clock in test mode |
 | THOLD, SEL | inputs, VDDD level | | from the sequencer: test hold, reference select |
 | CMP | output, VDDD level | | comparator decision, to the sequencer |
 | REF_LO, REF_HI, REF_COM | analog inputs | 0.3 to 0.9 V | bench levels for the amplitude test |
+
+The sequencer (rtl/sequencer.sv, ports test_clk, test_en, cmp, thold, sel, pass_lo, pass_hi, done) is placed beside the analog top cell and gives the macro its pins TEST_EN, PASS_LO, PASS_HI and DONE (doc/datasheet.rst).
 
 Ports beside the architecture's lists: the bias block has VDDD (its reference and replicas run from VDDD so that VBIAS does not follow VDD) and VBP, the reference's PMOS mirror gate, which the rail takes as its bias so that its feed-forward follows the reference; the detector has VDDD for its gate level.
 
 ## Results
 
-Figures from the CI run (`.ci/run` on a clean clone, 2026-12-25; `signoff run signoff/saddle_tank.toml`, table in build/signoff/saddle_tank/spec/table.md). The core in every whole-circuit and core bench is the drawn core's own extracted netlist (build/extracted/core.spice, devices as drawn and Magic's wiring capacitance); signoff's report calls it the schematic because its own pex refuses that netlist (signoff/pending). The other blocks are schematic. The limits are the specification's; rows marked "own" are the project's own.
+Figures from the CI run of cc6294e (`.ci/run` on a clean clone, 2026-12-25; `signoff run signoff/saddle_tank.toml`, table in build/signoff/saddle_tank/spec/table.md). The core in every whole-circuit and core bench is the drawn core's own extracted netlist (build/extracted/core.spice, devices as drawn and Magic's wiring capacitance); signoff's report calls it the schematic because its own pex refuses that netlist (signoff/pending). The other blocks are schematic. Phase noise, loaded Q and start-up margin come from the model and are estimates. The limits are the specification's; rows marked "own" are the project's own.
 
 | row | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function_typical | LO swing, V diff peak | >= 0.3 | 0.468 | | | met |
-| function_corners | LO swing, V diff peak | >= 0.3 | 0.468 | 0.376 | 0.501 | met |
-| settling | ns from EN | <= 30 | 20.7 | 19.7 | 12.9 | met |
-| amplitude_low | V single-ended | >= 0.25 | 0.276 | 0.255 | 0.279 | met |
-| amplitude_high | V single-ended | <= 0.40 | 0.316 | 0.294 | 0.322 | met |
-| tune_bottom | GHz | <= 9.8 | 9.550 | 9.507 | 9.634 | met |
-| tune_top | GHz | >= 10.2 | 10.362 | 10.318 | 10.435 | met |
-| pushing | MHz/V | <= 150 | 98.2 | 75.4 | 68.5 | met |
-| pushing_stretch | MHz/V | <= 75 (stretch) | 98.2 | 75.4 | 68.5 | missed at tt and ss_cold |
-| power | mW, all supplies | <= 4 (tt) | 3.67 | | | met |
+| function_typical | LO swing, V diff peak | >= 0.3 | 0.466 | | | met |
+| function_corners | LO swing, V diff peak | >= 0.3 | 0.466 | 0.376 | 0.493 | met |
+| settling | ns from EN | <= 30 | 21.8 | 18.8 | 10.3 | met |
+| amplitude_low | V single-ended | >= 0.25 | 0.277 | 0.258 | 0.275 | met |
+| amplitude_high | V single-ended | <= 0.40 | 0.317 | 0.298 | 0.317 | met |
+| tune_bottom | GHz | <= 9.8 | 9.556 | 9.511 | 9.626 | met |
+| tune_top | GHz | >= 10.2 | 10.367 | 10.326 | 10.426 | met |
+| pushing | MHz/V | <= 150 | 64.6 | 32.0 | 76.7 | met |
+| pushing_stretch | MHz/V | <= 75 (stretch) | 64.6 | 32.0 | 76.7 | missed at ff_hot |
+| power | mW, all supplies | <= 4 (tt) | 3.75 | | | met |
 | detector_tracking | %, worst of 10 samples | <= 15 | 7.7 | 6.8 | 9.5 | met |
-| rail_stability | deg, worst of three loads | >= 45 | 57.4 | 54.6 | 66.5 | met |
-| startup | ns, EN low / high | <= 2000 | 1119 / 1087 | 1384 / 1255 | 952 / 952 | met |
+| phase_noise | dBc/Hz at 1 MHz, model estimate | <= -98 | -91.2 | -91.4 | -90.4 | missed, open after three attempts |
+| phase_noise_stretch | dBc/Hz | <= -104 (stretch) | -91.2 | -91.4 | -90.4 | missed |
+| model_agreement | %, model against transient | <= 10 | 1.0 | 0.6 | 0.7 | met |
+| rail_stability | deg, worst of three loads | >= 45 | 57.4 | 53.8 | 59.4 | met |
+| startup | ns, EN low / high | <= 2000 | 1037 / 991 | 1378 / 1199 | 861 / 883 | met |
+| test_mode | wrong or missing bits | 0 | 0 | 0 | 0 | met |
+| sequencer_bench | failed checks | 0 | 0 (333 checks) | | | met |
+| sequencer_setup, sequencer_hold | ns, slow / fast corner, 5% derate | >= 0 | 1.929 / 0.123 | | | met |
+| sequencer_routing | violations | 0 | 0 | | | met |
 | core_tune_top (core configuration) | GHz | >= 10.2 | | | | open: tool, see the stand-in below |
-| core_tune_top_extracted (own stand-in) | GHz | >= 10.2 | 10.360 | 10.321 | 10.413 | met |
-| phase_noise, model_agreement | | | | | | model not built |
-| test_mode, sequencer_* | | | | | | sequencer not built |
-| amplitude_mismatch (own) | V, 10 samples at tt | 0.25 to 0.40 | 0.303 to 0.328 | | | met |
-| lo_swing_ff_low_vdd (own) | V at VDD 0.85 V | >= 0.3 | | | 0.488 | met |
-| rail_rejection (own) | dB at 1 MHz | >= 30 | 35.4 | 36.4 | 30.2 | met |
-| bias_hold_ready (own) | ns | <= 3 | 1.78 | 2.62 | 1.31 | met |
+| core_tune_top_extracted (own stand-in) | GHz | >= 10.2 | 10.367 | 10.336 | 10.423 | met |
+| amplitude_mismatch (own) | V, 10 samples at tt | 0.25 to 0.40 | 0.291 to 0.326 | | | met |
+| lo_swing_ff_low_vdd (own) | V at VDD 0.85 V | >= 0.3 | | | 0.479 | met |
+| rail_rejection (own) | dB at 1 MHz | >= 30 | 38.9 | 39.2 | 35.2 | met |
+| standby_power (own) | mW, EN low | <= 0.15 (tt) | 0.121 | | | met |
+| bias_hold_ready (own) | ns | <= 3 | 1.70 | 2.55 | 1.20 | met |
 | buffer_lo_swing (own) | V at 0.25 V per side | >= 0.3 | 0.392 | 0.346 | 0.413 | met |
 | buffer_current (own) | mA | <= 0.72 | 0.512 | 0.414 | 0.593 | met |
 | detector_tracking_ff_low_vdd (own) | % at VDD 0.85 V | <= 15 | | | 15.7 | missed (crossing case) |
 | comparator_decisions, comparator_mismatch (own) | wrong decisions | 0 | 0 (and 10 samples) | 0 | 0 | met |
 | core_lu_b, core_wide_space (own) | violations on the drawn core | 0 | 0, 0 | | | met |
 
-The drawn core (`signoff run signoff/core.toml`): DRC clean with the kit's decks, LVS matched, the planted layout fault caught by LVS; 108.4 by 92.8 um. Other figures of the CI run: mid-tune frequency 10.02 GHz at tt, VCT 0.388 V at tt in class B, release amplitude 0.42 V differential at tt and 0.03 V at ss_cold, peak drain voltage of the pair 0.76 V (ff_hot). The operating-point characterisation, the rail's loop, the crossing runs and each design failure are in the Design notes.
+Planted faults: the buffer coupling slip (circuit) and the sequencer's synchronous reset (logic) are caught; the reference filter slip aimed at the model moves phase noise from -91.2 to -76.3 dBc/Hz at tt, but signoff cannot count it as caught while the phase_noise row fails without it (signoff/pending). The drawn core (`signoff run signoff/core.toml`): DRC clean with the kit's decks, LVS matched, the planted layout fault caught by LVS; 108.4 by 92.8 um. Other figures of the CI run: mid-tune frequency 10.03 GHz at tt, VCT 0.388 V at tt in class B, release amplitude 0.41 V differential at tt and 0.11 V at ss_cold, peak drain voltage of the pair 0.70 V (ff_hot), loaded Q 7.2 to 7.5 and start-up margin 5.0 to 5.5 dB (model). The operating-point characterisation, the rail's loop, phase noise, the crossing runs and each design failure are in the Design notes.
 
 ![layout of the core](doc/core_layout.png)
 ![start-up at tt](doc/top_tt.png)
-![tuning at tt](doc/tuning_tt.png)
+![tuning at the three corners](doc/tuning.png)
+![phase-noise estimate](doc/phase_noise.png)
 
-doc/core_layout.png is generated by layout/plot.py (`make layout`), the other two by doc/plots.py from the CI run's top and tuning runs at tt.
+doc/core_layout.png is generated by layout/plot.py (`make layout`), the others by doc/plots.py from the CI run's top, tuning, detector and model runs.
 
 CPU: the whole CI run took 13 min 39 s on 8 cores and 81 CPU minutes.
 
@@ -93,9 +102,12 @@ CPU: the whole CI run took 13 min 39 s on 8 cores and 81 CPU minutes.
 | `make layout` | draws the core into build/layout/core.gds, writes its own extracted netlist build/extracted/core.spice and redraws doc/core_layout.png |
 | `make crossings` | once, outside CI: each block's shortest bench at the crossings of the specification's ranges (crossings/crossings.toml) |
 | `.ci/run` | CI: installs what it uses, prints the open items, runs `make test` |
-| `python3 doc/plots.py` | redraws doc/top_tt.png and doc/tuning_tt.png from the last `signoff run` |
+| `make cosim` | compiles the two sequencers that the testmode bench runs in Icarus (build/rtl/testmode.vvp); part of `make test` |
+| `make sequencer` | the sequencer's self-checking bench and reset test in Icarus |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow, with its slack and violations |
+| `python3 doc/plots.py` | redraws doc/top_tt.png, doc/tuning.png, doc/detector.png and doc/phase_noise.png from the last `signoff run` |
 
-The project needs ngspice, KLayout, Magic and Netgen with the IHP SG13G2 kit under PDK_ROOT, Python 3 with requirements.txt, and `signoff`, the project's sign-off tool (`signoff help`). Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice, KLayout, Magic, Netgen, Icarus Verilog, Yosys and OpenROAD with the kit's stock flow under FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT, Python 3 with requirements.txt, and `signoff`, the project's sign-off tool (`signoff help`). Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## Layout of the repository
 
@@ -103,13 +115,15 @@ The project needs ngspice, KLayout, Magic and Netgen with the IHP SG13G2 kit und
 |---|---|
 | cells/ | one hand-written subcircuit per block, and the top level |
 | models/ | lumped tank inductor |
-| benches/ | ngspice decks run by signoff; benches/char/ hand characterisation decks |
+| benches/ | ngspice decks run by signoff; benches/model/ the model's decks; benches/char/ hand characterisation decks |
 | layout/ | core drawing script, own extraction, layout plot, and a check of two kit rules (layout/rules.py) |
 | crossings/ | configuration of the crossing runs |
-| saddle_tank/ | measurement code for the top and tuning benches |
-| tests/ | pytest cases; tests/faults/ planted faults |
+| rtl/ | test sequencer; rtl/tb/ its self-checking bench |
+| flow/ | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
+| saddle_tank/ | measurement code for the top and tuning benches; saddle_tank/openloop/ the open-loop model |
+| tests/ | pytest tests; tests/cases/ their inputs; tests/faults/ planted faults |
 | signoff/ | configurations (whole circuit, drawn core), locked limits (copy), pending list |
-| doc/ | design review table, design notes, plots and their generator |
+| doc/ | datasheet, design review table, design notes, plots and their generator |
 
 ## Open items
 
