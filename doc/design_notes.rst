@@ -233,6 +233,11 @@ The whole CI run of revision 2 (.ci/run on a clean clone with an empty HOME,
 extraction and both configurations included, against the plan's 30 minutes and
 200 CPU minutes.
 
+With the model, the sequencer's bench and flow and the test mode added (.ci/run
+on a clean clone of 8dc14cf with an empty HOME, 8 cores, 2026-12-25), the whole
+CI run took 20 min 45 s and 132 CPU minutes; signoff's whole-circuit spec
+checks took 915 s and its fault runs 276 s.
+
 Simulator notes
 ---------------
 
@@ -523,8 +528,13 @@ at 1 MHz, with the Leeson term at -105 to -107 dBc/Hz. Within the 4 mW row the
 rail's amplifier cannot reach that, and the replica's flicker noise falls
 only with the square root of its current. The remedies lie in the tank: a
 varactor arrangement whose capacitance does not follow the tank's common mode,
-or a smaller tuning gain once the band selector exists. The row stands open
-in signoff/pending with its best figures.
+or a smaller tuning gain once the band selector exists. By hand: with the
+svaricap well on the centre tap and the gates biased from VTUNE, only
+Cv / (Cc + Cv), about 0.17, of the VCT noise would reach the varactor voltage,
+and the VCT term would fall to about -111 dBc/Hz; the VBIAS term (-98 to
+-100 dBc/Hz) would then still hold the total near -97 dBc/Hz. That change
+redraws the core and reverses the tuning sign, and was not made. The row stands
+open in signoff/pending with its best figures.
 
 The describing function needs the drain swing: with the drain held at VCT
 the loop gain never falls to one, and the class-B amplitude ends where the

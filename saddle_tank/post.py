@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from .measure import cycle_edges, envelope, frequency, need, settle_time, side_amplitude
-from .waves import MeasureError, read_wrdata
+from .waves import MeasureError, finite_figures, read_wrdata
 
 TOP_STOP = 60e-9
 RELEASE = 10e-9
@@ -124,11 +124,7 @@ def main(args):
         run = os.environ.get("SIGNOFF_DIR")
         if not run:
             raise MeasureError("SIGNOFF_DIR is not set")
-        with np.errstate(divide="raise", invalid="raise", over="raise"):
-            figures = BENCHES[args[0]](run)
-        bad = [name for name, value in figures.items() if not np.isfinite(value)]
-        if bad:
-            raise MeasureError(f"not finite: {', '.join(bad)}")
+        figures = finite_figures(lambda: BENCHES[args[0]](run))
     except Exception as err:
         print(f"saddle_tank.post: {type(err).__name__}: {err}".replace("=", ":"), file=sys.stderr)
         return 1

@@ -7,6 +7,16 @@ class MeasureError(ValueError):
     """A wave file or a measurement that cannot give a trusted figure."""
 
 
+def finite_figures(compute):
+    """Figures from compute(), with numpy's floating-point warnings raised; any value not finite fails."""
+    with np.errstate(divide="raise", invalid="raise", over="raise"):
+        figures = compute()
+    bad = [name for name, value in figures.items() if not np.isfinite(value)]
+    if bad:
+        raise MeasureError(f"not finite: {', '.join(bad)}")
+    return figures
+
+
 def read_wrdata(path, ncols):
     """Columns of an ngspice wrdata file (single scale, names on the first line)."""
     try:

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from saddle_tank.waves import MeasureError, read_wrdata
+from saddle_tank.waves import MeasureError, finite_figures, read_wrdata
 
 GOOD = [
     " time            v(tankp)        v(tankn)        ",
@@ -58,3 +58,11 @@ def test_bad_row(tmp_path, row, match):
 def test_header_must_name_time(tmp_path):
     with pytest.raises(MeasureError, match="expected time"):
         read_wrdata(write(tmp_path, GOOD[1:]), 3)
+
+
+def test_finite_figures_pass_and_fail():
+    assert finite_figures(lambda: {"a": 1.5, "b": -2.0}) == {"a": 1.5, "b": -2.0}
+    with pytest.raises(MeasureError, match="not finite: b"):
+        finite_figures(lambda: {"a": 1.0, "b": float("nan")})
+    with pytest.raises(FloatingPointError):
+        finite_figures(lambda: {"a": float(np.float64(1.0) / np.float64(0.0))})

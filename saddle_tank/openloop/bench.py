@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
-from ..waves import MeasureError
+from ..waves import MeasureError, finite_figures
 from . import decks, describing, leeson, loopgain, netlist, transient
 from .touchstone import read_s2p
 
@@ -379,11 +379,7 @@ def main():
     started = time.process_time()
     try:
         env = environment()
-        with np.errstate(divide="raise", invalid="raise", over="raise"):
-            figures = model(env)
-        bad = [name for name, v in figures.items() if not np.isfinite(v)]
-        if bad:
-            raise MeasureError(f"not finite: {', '.join(bad)}")
+        figures = finite_figures(lambda: model(env))
     except Exception as err:
         print(f"model: {type(err).__name__}: {err}".replace("=", ":"), file=sys.stderr)
         return 1
