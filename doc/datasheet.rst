@@ -119,6 +119,11 @@ take both gates to VHOLD and the pair grows from its own disturbance. HOLD falls
 settles to its class-B value within 30 ns of EN. HOLD must not stay high for
 more than 1 us, because the hold swing is larger than the class-B swing.
 
+After power-up the reference and VCT settle within 2 us, but the filter on the
+VBIAS replica's current source settles over about 0.1 ms (20 us time
+constant), so EN should rise no earlier than 0.1 ms after the supplies; earlier
+starts were not characterised.
+
 Electrical characteristics
 --------------------------
 
