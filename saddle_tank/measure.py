@@ -79,6 +79,20 @@ def side_amplitude(t, v, edges):
     return float(np.mean(amps))
 
 
+
+def tank_amplitude(t, tankp, tankn, edges):
+    """Single-ended peak: mean over both sides of cycle maximum minus cycle mean."""
+    return 0.5 * (side_amplitude(t, tankp, edges) + side_amplitude(t, tankn, edges))
+
+
+def release_amplitude(t, tank, release, span=0.2e-9, points=20):
+    """Largest |tank| in the span before release; the ring may lie below the crossing
+    threshold there, so no cycle is looked for."""
+    r = (t >= release - span) & (t <= release)
+    if np.count_nonzero(r) < points:
+        raise MeasureError(f"tank: {np.count_nonzero(r)} points in the {span * 1e9:.1f} ns before release, need {points}")
+    return float(np.abs(tank[r]).max())
+
 def settle_time(times, peaks, steady, band=0.1):
     """Time after which every half-cycle peak stays within band of steady, interpolated at the band edge."""
     out = np.flatnonzero(np.abs(peaks - steady) > band * steady)

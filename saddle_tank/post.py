@@ -3,7 +3,8 @@ import sys
 
 import numpy as np
 
-from .measure import cycle_edges, envelope, frequency, need, settle_time, side_amplitude
+from .measure import (cycle_edges, envelope, frequency, need, release_amplitude, settle_time, side_amplitude,
+                      tank_amplitude)
 from .waves import MeasureError, finite_figures, read_wrdata
 
 TOP_STOP = 60e-9
@@ -28,11 +29,6 @@ def load(run, name, ncols, stop):
     return data
 
 
-def tank_amplitude(t, tankp, tankn, edges):
-    """Single-ended peak: mean over both sides of cycle maximum minus cycle mean."""
-    return 0.5 * (side_amplitude(t, tankp, edges) + side_amplitude(t, tankn, edges))
-
-
 def top(run):
     """Figures of the top bench: settling, release, LO swing, tank amplitude, frequency."""
     t, tankp, tankn, outp, outn = load(run, "top.dat", 5, TOP_STOP)
@@ -45,11 +41,7 @@ def top(run):
     settle = settle_time(times, peaks, steady)
     if settle > last:
         raise MeasureError("tank envelope not settled before the last 8 ns")
-    # two cycles before release: the ring may lie below the crossing threshold
-    r = (t >= RELEASE - RELEASE_SPAN) & (t <= RELEASE)
-    if np.count_nonzero(r) < 20:
-        raise MeasureError(f"tank: {np.count_nonzero(r)} points in the 0.2 ns before release, need 20")
-    release = np.abs(tank[r]).max()
+    release = release_amplitude(t, tank, RELEASE, RELEASE_SPAN)
     w = t >= last
     lo_times, lo_peaks = envelope(t[w], (outp - outn)[w])
     if lo_peaks.size < HALF_CYCLES:

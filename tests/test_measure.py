@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from saddle_tank.measure import crossings, cycle_edges, envelope, frequency, settle_time, side_amplitude
+from saddle_tank.measure import (crossings, cycle_edges, envelope, frequency, release_amplitude, settle_time,
+                                  side_amplitude, tank_amplitude)
 from saddle_tank.waves import MeasureError
 
 
@@ -84,3 +85,20 @@ def test_too_few_crossings_fail():
     t = np.linspace(0, 1e-9, 1000)
     with pytest.raises(MeasureError, match="no whole cycle"):
         cycle_edges(t, np.sin(2 * np.pi * 0.7e9 * t))
+
+
+def test_release_amplitude_takes_the_span_before_release():
+    t = np.arange(0, 12e-9, 1e-12)
+    tank = np.where(t < 9.79e-9, 0.05, 0.02) * np.sin(2 * np.pi * 1e10 * t)
+    tank[t > 10e-9] = 0.5
+    assert release_amplitude(t, tank, 10e-9) == pytest.approx(0.02, rel=1e-3)
+    with pytest.raises(MeasureError, match="points in the"):
+        release_amplitude(t[::100], tank[::100], 10e-9)
+
+
+def test_tank_amplitude_averages_both_sides():
+    t = np.arange(0, 2e-9, 1e-13)
+    tankp = 0.4 + 0.30 * np.sin(2 * np.pi * 1e10 * t)
+    tankn = 0.4 - 0.26 * np.sin(2 * np.pi * 1e10 * t)
+    edges = cycle_edges(t, tankp - tankn)
+    assert tank_amplitude(t, tankp, tankn, edges) == pytest.approx(0.28, abs=1e-3)

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..measure import average, cycle_edges, frequency, need, side_amplitude
+from ..measure import average, cycle_edges, frequency, need, release_amplitude, tank_amplitude
 from ..waves import MeasureError, read_wrdata
 
 NAMES = ["time", "v(tankp)", "v(tankn)", "v(ct)", "v(vtune)", "v(xdut.v1)", "v(xdut.v2)", "v(xdut.g1)", "v(xdut.g2)"]
@@ -57,12 +57,12 @@ def windows():
     return found
 
 
-def tank_amplitude(t, tankp, tankn, span):
-    """Single-ended peak over whole cycles in a span, both sides' cycle maximum minus cycle mean."""
+def span_amplitude(t, tankp, tankn, span):
+    """Single-ended peak over whole cycles in a span."""
     w = (t >= span[0]) & (t <= span[1])
     edges = cycle_edges(t[w], (tankp - tankn)[w])
     need(edges, HALF_CYCLES // 2, f"amplitude from {span[0] * 1e9:.0f} to {span[1] * 1e9:.0f} ns")
-    return 0.5 * (side_amplitude(t[w], tankp[w], edges) + side_amplitude(t[w], tankn[w], edges))
+    return tank_amplitude(t[w], tankp[w], tankn[w], edges)
 
 
 @dataclass
@@ -122,16 +122,13 @@ def measure(path):
         raise MeasureError(f"transient stops at {t[-1] * 1e9:.2f} ns, before {STOP * 1e9:.0f} ns")
     tankp, tankn = columns[0], columns[1]
 
-    r = (t >= RELEASE - RELEASE_SPAN) & (t <= RELEASE)
-    if np.count_nonzero(r) < 20:
-        raise MeasureError(f"{np.count_nonzero(r)} points in the 0.2 ns before release, need 20")
-    release = np.abs(tankp - tankn)[r].max()
+    release = release_amplitude(t, tankp - tankn, RELEASE, RELEASE_SPAN)
 
     half = sum(BASE) / 2
-    first, second = tank_amplitude(t, tankp, tankn, (BASE[0], half)), tank_amplitude(t, tankp, tankn, (half, BASE[1]))
+    first, second = span_amplitude(t, tankp, tankn, (BASE[0], half)), span_amplitude(t, tankp, tankn, (half, BASE[1]))
     if abs(second / first - 1) > DRIFT:
         raise MeasureError(f"class B not steady: amplitude moved from {first:.4f} to {second:.4f} V in the base window")
-    amplitude = tank_amplitude(t, tankp, tankn, BASE)
+    amplitude = span_amplitude(t, tankp, tankn, BASE)
 
     found = [window(t, columns, span) for span in windows()]
     return Transient(amplitude, found[0].frequency, release, *sensitivities(found))
