@@ -4,8 +4,8 @@ PYTHON_EXE ?= python3
 
 .PHONY: lo test pytest layout cosim signoff crossings sequencer flow
 
-# main job: top bench at tt, lo figures
-lo:
+# main job: top bench at tt on the drawn core, lo figures
+lo: layout
 	signoff sim signoff/saddle_tank.toml top --corner tt
 
 test: pytest layout cosim signoff
