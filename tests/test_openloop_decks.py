@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from saddle_tank.openloop.decks import blocks, columns, echoed, fill, finish, listing, value
+from saddle_tank.openloop.decks import blocks, columns, echoed, fill, finish, listing, noise_sources, value
 from saddle_tank.waves import MeasureError
 
 
@@ -76,6 +76,40 @@ def test_blocks_of_an_appended_file(tmp_path):
     short = write(tmp_path / "s.dat", block + " v-sweep i(vsense)\n 0.0 0.0\n")
     with pytest.raises(MeasureError, match="1 rows"):
         blocks(short, ["v-sweep", "i(vsense)"], 2, 2)
+
+
+def raw(path, names, rows):
+    """An ascii raw file as ngspice writes a noise spectrum: index and frequency, then one value a line."""
+    head = ["Title: t", "Plotname: Noise Spectral Density Curves", "Flags: real", f"No. Variables: {len(names)}",
+            f"No. Points: {len(rows)}", "Variables:"]
+    head += [f"\t{k}\t{n}\tvoltage-density" for k, n in enumerate(names)] + ["Values:"]
+    for k, row in enumerate(rows):
+        head += [f" {k}\t{row[0]:e}"] + [f"\t{v:e}" for v in row[1:]]
+    path.write_text("\n".join(head) + "\n")
+    return path
+
+
+NAMES = ["frequency", "inoise_spectrum", "onoise_n.xdut.xrg1.nr1", "onoise_n.xdut.xrg1.nr1_body thermal noise",
+         "onoise_n.xbias.xb1.nsg13_lv_nmos", "onoise_n.xbias.xb1.nsg13_lv_nmos_flicker",
+         "onoise_n.xbias.xb1.nsg13_lv_nmos_idid", "onoise_rct", "onoise_rct_thermal", "onoise_spectrum"]
+
+
+def test_noise_sources_by_device(tmp_path):
+    rows = [[f, 1, 3e-9, 3e-9, 4e-9, 3.9e-9, 0.9e-9, 1e-12, 1e-12, np.sqrt(25e-18 + 1e-24)] for f in (1e5, 1e6)]
+    f, output, parts = noise_sources(raw(tmp_path / "n.raw", NAMES, rows), 2)
+    assert np.allclose(f, [1e5, 1e6]) and np.allclose(output, 5e-9, rtol=1e-6)
+    assert sorted(parts) == ["rct", "xbias.xb1.nsg13_lv_nmos", "xdut.xrg1.nr1"]
+    assert np.allclose(parts["xdut.xrg1.nr1"], 3e-9)
+
+
+def test_noise_sources_must_add_up(tmp_path):
+    rows = [[f, 1, 3e-9, 3e-9, 4e-9, 3.9e-9, 0.9e-9, 1e-12, 1e-12, 6e-9] for f in (1e5, 1e6)]
+    with pytest.raises(MeasureError, match="does not add up"):
+        noise_sources(raw(tmp_path / "n.raw", NAMES, rows), 2)
+    with pytest.raises(MeasureError, match="2 points"):
+        noise_sources(tmp_path / "n.raw", 3)
+    with pytest.raises(MeasureError, match="cannot read"):
+        noise_sources(tmp_path / "none.raw", 2)
 
 
 def run(tmp_path, code, lines):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from saddle_tank.openloop.leeson import (BOLTZMANN, dbc, density_at, frequency_modulation, leeson, noise_factor,
+from saddle_tank.openloop.leeson import (BOLTZMANN, correlated, dbc, density_at, frequency_modulation, leeson, noise_factor,
                                          pair_density, signal_power, total)
 from saddle_tank.waves import MeasureError
 
@@ -47,6 +47,15 @@ def test_frequency_modulation_known_value():
 def test_total_adds_powers():
     assert total([-100.0, -100.0]) == pytest.approx(-96.99, abs=0.01)
     assert total([-90.0, -120.0]) == pytest.approx(-89.996, abs=0.001)
+
+
+def test_shared_sources_add_in_amplitude_the_rest_in_power():
+    # one source seen through two paths doubles its amplitude, two sources double their power
+    assert correlated([-100.0, -100.0]) == pytest.approx(-93.98, abs=0.01)
+    assert correlated([-90.0, -120.0]) == pytest.approx(-89.730, abs=0.001)
+    assert total([correlated([-100.0, -100.0]), -100.0]) == pytest.approx(-93.01, abs=0.01)
+    with pytest.raises(MeasureError):
+        correlated([])
 
 
 def test_density_at_interpolates_log_log():

@@ -1,6 +1,6 @@
 import pytest
 
-from saddle_tank.openloop.netlist import open_core, pair_device, subcircuit
+from saddle_tank.openloop.netlist import bias_resistors, open_core, pair_device, subcircuit
 from saddle_tank.waves import MeasureError
 
 CORE = """* a core as the extraction writes it
@@ -57,3 +57,30 @@ def test_missing_or_doubled_subcircuit_fails():
         subcircuit(CORE + CORE, "core")
     with pytest.raises(MeasureError, match="no .ends"):
         subcircuit(CORE.split(".ends")[0], "core")
+
+
+GATES = CORE.replace(".ends\n.subckt other", "xrg1 g1 VBIAS VSS rhigh w=1u l=2u b=0\nxrg2 g2 VBIAS VSS rhigh w=1u l=2u b=0\n"
+                     ".ends\n.subckt other")
+
+
+def test_bias_resistors_by_node():
+    assert bias_resistors(GATES) == {"G1": ["xrg1"], "G2": ["xrg2"], "V1": ["xrv1"], "V2": ["xrv2"]}
+
+
+def test_series_and_parallel_resistors():
+    # v1 through two in series, g2 through two in parallel
+    text = GATES.replace("xrv1 v1 VSS VSS", "xrv1b m1 VSS VSS rhigh w=1u l=2u b=0\nxrv1 v1 m1 VSS")
+    text = text.replace("xrg2 g2 VBIAS VSS rhigh w=1u l=2u b=0", "xrg2 g2 VBIAS VSS rhigh w=1u l=2u b=0\n"
+                        "xrg2b VBIAS g2 VSS rhigh w=1u l=2u b=0")
+    found = bias_resistors(text)
+    assert sorted(found["V1"]) == ["xrv1", "xrv1b"] and sorted(found["G2"]) == ["xrg2", "xrg2b"]
+    _, body = subcircuit(open_core(text), "core_open")
+    assert "xrv1b M1 V1REF VSS rhigh w=1u l=2u b=0" in body
+    assert "xrv1 V1 M1 VSS rhigh w=0.5u l=25u b=11" in body
+
+
+def test_gate_without_a_resistor_to_vbias_fails():
+    with pytest.raises(MeasureError, match="no rhigh from G2 to VBIAS"):
+        bias_resistors(GATES.replace("xrg2 g2 VBIAS", "xrg2 g2 VHOLD"))
+    with pytest.raises(MeasureError, match="shared"):
+        bias_resistors(GATES.replace("xrg2 g2 VBIAS", "xrg2 g2 g1"))

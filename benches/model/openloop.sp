@@ -26,6 +26,9 @@ xdet vdd vddd 0 tankp tankn det rep vbn detector
 * and m1's gate block: port 1 drives the block, port 2 reads the tank
 vp1 gatein tankp dc 0 ac 1 portnum 1 z0 50
 vp2 tankn tankp dc 0 ac 1 portnum 2 z0 50
+* mean of the two gates, the node that a step on vbias moves
+eg1 gh 0 xdut.g1 0 0.5
+eg2 gmean gh xdut.g2 0 0.5
 
 * gate coupling: a closed copy of the core driven differentially at its own gate bias
 vkp kp 0 dc @VCT@ ac 0 180
@@ -99,24 +102,26 @@ let Rbase = 50
 wrs2p side_2.s2p
 alter vr2 dc = 0
 
-* vct to the varactor gates, m1's gate and the centre tap, at the class-b bias
+* vct to the varactor gates, the gates' mean and the centre tap, at the class-b bias
 alter vp1 acmag = 0
 alter vp2 acmag = 0
 alter vct acmag = 1
 op
 ac dec 10 @NSTART@ @NSTOP@
-wrdata transfer.dat real(v(xdut.v1)) imag(v(xdut.v1)) real(v(xdut.v2)) imag(v(xdut.v2)) real(v(xdut.g1)) imag(v(xdut.g1)) real(v(ct)) imag(v(ct))
+wrdata transfer.dat real(v(xdut.v1)) imag(v(xdut.v1)) real(v(xdut.v2)) imag(v(xdut.v2)) real(v(gmean)) imag(v(gmean)) real(v(ct)) imag(v(ct))
 alter vct acmag = 0
 
-* low-frequency noise at the class-b bias, vct ideal: varactor gates and m1's gate
-noise v(xdut.v1) vtu dec 10 @NSTART@ @NSTOP@
+* low-frequency noise at the class-b bias, vct ideal: varactor gates and the gates' mean,
+* each device's part kept (one summary point)
+set filetype=ascii
+noise v(xdut.v1) vtu dec 10 @NSTART@ @NSTOP@ 1
 setplot previous
-wrdata noise_v1.dat onoise_spectrum
-noise v(xdut.v2) vtu dec 10 @NSTART@ @NSTOP@
+write noise_v1.raw
+noise v(xdut.v2) vtu dec 10 @NSTART@ @NSTOP@ 1
 setplot previous
-wrdata noise_v2.dat onoise_spectrum
-noise v(xdut.g1) vtu dec 10 @NSTART@ @NSTOP@
+write noise_v2.raw
+noise v(gmean) vtu dec 10 @NSTART@ @NSTOP@ 1
 setplot previous
-wrdata noise_gate.dat onoise_spectrum
+write noise_gate.raw
 .endc
 .end

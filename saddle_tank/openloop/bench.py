@@ -79,6 +79,7 @@ class OpenLoop:
     """S-parameter sweep of the cut core over gate bias, with its probes."""
     biases: np.ndarray
     couplings: np.ndarray
+    resistors: dict
     gate_dc: float
     tankp_dc: float
     sweep: list
@@ -88,7 +89,7 @@ class OpenLoop:
     transfer: dict
 
 
-def open_loop(run, env, vct, biases):
+def open_loop(run, env, vct, biases, resistors):
     text = decks.simulate(run, "openloop.sp", band({
         "HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "OPEN": "core_open.spice",
         "VTUNE": TUNE, "VCT": f"{vct:.6f}", "BIASES": decks.listing(biases),
@@ -102,16 +103,16 @@ def open_loop(run, env, vct, biases):
     sides = [read_s2p(os.path.join(run, f"side_{k}.s2p"), POINTS) for k in (1, 2)]
     harmonic = decks.columns(os.path.join(run, "harmonic.dat"),
                              ["frequency", "real(v(cp))", "imag(v(cp))", "real(gate)", "imag(gate)"], HARMONIC[0])
-    spectra = {name: tuple(decks.columns(os.path.join(run, f"noise_{name}.dat"), NOISE, NOISE_POINTS))
+    spectra = {name: decks.noise_sources(os.path.join(run, f"noise_{name}.raw"), NOISE_POINTS)
                for name in ("v1", "v2", "gate")}
-    nodes = {"v1": "v(xdut.v1)", "v2": "v(xdut.v2)", "gate": "v(xdut.g1)", "ct": "v(ct)"}
+    nodes = {"v1": "v(xdut.v1)", "v2": "v(xdut.v2)", "gate": "v(gmean)", "ct": "v(ct)"}
     data = decks.columns(os.path.join(run, "transfer.dat"),
                          ["frequency"] + [f"{part}({n})" for n in nodes.values() for part in ("real", "imag")],
                          NOISE_POINTS)
     transfer = {"frequency": data[0]}
     transfer.update({name: data[1 + 2 * k] + 1j * data[2 + 2 * k] for k, name in enumerate(nodes)})
     couplings = np.array([r[1] for r in rows])
-    return OpenLoop(biases, couplings, gate_dc, tankp_dc, sweep, sides, harmonic, spectra, transfer)
+    return OpenLoop(biases, couplings, resistors, gate_dc, tankp_dc, sweep, sides, harmonic, spectra, transfer)
 
 
 @dataclass
@@ -159,13 +160,14 @@ def simulate(env):
         text = handle.read()
     with open(os.path.join(run, "core_open.spice"), "w") as handle:
         handle.write(netlist.open_core(text))
+    resistors = netlist.bias_resistors(text)
     found = blocks(run, env)
     say(f"rail and bias blocks: VCT {found.supply:.4f} V at the class-B load, VBIAS {found.bias:.4f} V, "
         f"VHOLD {found.hold:.4f} V")
     running = start_transient(run, env, found.supply)
     try:
         biases = np.unique(np.round(np.concatenate([BIASES, [found.bias, found.hold]]), 4))
-        loop = open_loop(run, env, found.supply, biases)
+        loop = open_loop(run, env, found.supply, biases, resistors)
         pair = device(run, env, text, found.supply, found.bias)
     finally:
         decks.finish(*running)
@@ -255,6 +257,27 @@ def tank_of(found, loop, pair, sweep):
     return describing.Tank(critical, found.bias, found.supply, series, loop.biases, loop.couplings, load2, coupling2)
 
 
+def split(parts, *groups):
+    """Noise densities (V^2/Hz) of each group of devices, by instance path prefix, and of the rest;
+    an error if a prefix has no device, so that nothing named is left out."""
+    found = [0.0] * len(groups)
+    rest = 0.0
+    for path, density in parts.items():
+        names = tuple(path.split("."))
+        k = [i for i, group in enumerate(groups) if any(names[:len(p)] == tuple(n.lower() for n in p) for p in group)]
+        if len(k) > 1:
+            raise MeasureError(f"noise source {path} in two groups")
+        if k:
+            found[k[0]] = found[k[0]] + density ** 2
+        else:
+            rest = rest + density ** 2
+    for group in groups:
+        for prefix in group:
+            if not any(tuple(path.split("."))[:len(prefix)] == tuple(n.lower() for n in prefix) for path in parts):
+                raise MeasureError(f"no noise from {'.'.join(prefix)} in the spectrum")
+    return (*found, rest)
+
+
 def phase_noise(env, found, loop, pair, measured, cycle, f0, loaded_q, tank_resistance):
     """Leeson on the tank and the pair's cycle-averaged noise, and the FM terms K^2 S / (2 fm^2)."""
     temperature = float(env["SIGNOFF_TEMP"]) + 273.15
@@ -284,24 +307,54 @@ def phase_noise(env, found, loop, pair, measured, cycle, f0, loaded_q, tank_resi
     supply_gain = np.abs(measured.centre * t["ct"] - measured.varactor * (shares[0] * t["v1"] + shares[1] * t["v2"])
                          + measured.gate * t["gate"])
     say(f"vct reaches the frequency with {np.interp(OFFSET, offsets, supply_gain) * 1e-6:.0f} MHz/V at 1 MHz")
-    sides = [fm(offsets, measured.varactor * share, leeson.density_at(*loop.spectra[name], offsets))
-             for share, name in zip(shares, ("v1", "v2"))]
+
+    # each device's noise at the gates' mean, which the gate sensitivity reads, and at each varactor node
+    gate = loop.spectra["gate"][2]
+    resistors = loop.resistors
+    bias, gate_r, gate_rest = split(gate, [("xbias",)], [("xdut", r) for r in resistors["G1"] + resistors["G2"]])
+    sides = [split(loop.spectra[name][2], [("xdut", r) for r in resistors[node]]) for name, node in
+             (("v1", "V1"), ("v2", "V2"))]
+    k_gate, k_sides = measured.gate, [measured.varactor * share for share in shares]
     gate_referred = leeson.density_at(*pair.low_noise, offsets) / float(pair.table.gm(found.bias, loop.tankp_dc)) ** 2
     terms = {
         "leeson": leeson.leeson(offsets, f0, loaded_q, factor, power, temperature),
-        "varactor": leeson.dbc(sides[0] + sides[1]),
         "vct": leeson.dbc(fm(offsets, supply_gain, leeson.density_at(offsets, supply_noise, offsets))),
-        "vbias": leeson.dbc(fm(offsets, measured.gate, leeson.density_at(*loop.spectra["gate"], offsets))),
-        # each gate's own low-frequency noise, referred to its gate, with half the gates' sensitivity
-        "flicker": leeson.dbc(2 * fm(offsets, measured.gate / 2, gate_referred)),
+        # the bias block's output as both gates see it, with the whole gate sensitivity
+        "vbias": leeson.dbc(fm(offsets, k_gate, bias)),
+        # each gate's own resistors reach the mean at half their gate's noise: half the sensitivity on its
+        # own gate; the two sides are independent and add in power
+        "gate_r": leeson.dbc(fm(offsets, k_gate, gate_r)),
+        # each varactor node's resistors with that side's share
+        "varactor_r": leeson.dbc(sum(fm(offsets, k, own) for k, (own, _) in zip(k_sides, sides))),
+        # each pair device's low-frequency noise, referred to its gate, with half the gates' sensitivity
+        "flicker": leeson.dbc(2 * fm(offsets, k_gate / 2, gate_referred)),
+        # the rest at the same nodes: hold switches, pair, varactor wells, tank loss, next stages; and what the
+        # bias block and gate resistors leave on the varactor nodes, which the gate sensitivity already holds
+        "other": leeson.dbc(fm(offsets, k_gate, gate_rest) + sum(fm(offsets, k, rest) for k, (_, rest) in
+                                                                 zip(k_sides, sides))),
     }
-    # vct and vbias both come from the one reference, so they add in amplitude, the worse case
-    shared = (np.sqrt(10 ** (terms["vct"] / 10)) + np.sqrt(10 ** (terms["vbias"] / 10))) ** 2
-    overall = leeson.total([terms["leeson"], terms["varactor"], terms["flicker"], leeson.dbc(shared)])
+    # vct and vbias both come from the one reference (through the rail and through the replica), so they add
+    # in amplitude, the worse case; every other term is its own devices' and adds in power
+    overall = leeson.total([leeson.correlated([terms["vct"], terms["vbias"]])] +
+                           [terms[n] for n in terms if n not in ("vct", "vbias")])
+
+    def nv(density):
+        return f"{np.sqrt(np.interp(np.log(OFFSET), np.log(offsets), density)) * 1e9:.2f}"
+
+    near = int(np.argmin(abs(offsets - OFFSET)))
+    largest = sorted(((p, v) for p, v in gate.items() if p.split(".")[0] == "xbias"), key=lambda pv: -pv[1][near])
+    say(f"noise at 1 MHz: VBIAS {nv(bias)} nV/rtHz at the gates' mean (largest "
+        + ", ".join(f"{p.split('.')[1]} {nv(v ** 2)}" for p, v in largest[:3])
+        + f"), gate resistors {nv(gate_r)} at the mean ({nv(gate_r / 2)} a side, {nv(2 * gate_r)} at its own gate), "
+        f"varactor-node resistors {nv(sides[0][0])} and {nv(sides[1][0])}, pair gate-referred {nv(gate_referred)}, "
+        f"VCT {nv(leeson.density_at(offsets, supply_noise, offsets))}")
+    say("phase noise at 1 MHz in dBc/Hz: " + ", ".join(
+        f"{n} {float(np.interp(np.log(OFFSET), np.log(offsets), v)):.2f}" for n, v in terms.items())
+        + f"; total {float(np.interp(np.log(OFFSET), np.log(offsets), overall)):.2f}")
 
     with open(os.path.join(env["SIGNOFF_DIR"], "phase_noise.txt"), "w") as handle:
         handle.write(f"# phase noise of the model at {env['SIGNOFF_CORNER']} in dBc/Hz, an estimate built on .noise "
-                     "(ngspice has no periodic noise)\n")
+                     "(ngspice has no periodic noise); vct and vbias add in amplitude, the rest in power\n")
         handle.write("# offset_hz total " + " ".join(terms) + "\n")
         for k, offset in enumerate(offsets):
             handle.write(f"{offset:.6g} {overall[k]:.2f} " + " ".join(f"{terms[n][k]:.2f}" for n in terms) + "\n")
@@ -371,7 +424,7 @@ def model(env):
         "gate_mhz_per_v": measured.gate * 1e-6,
         "centre_tap_mhz_per_v": measured.centre * 1e-6,
     })
-    figures.update({f"{name}_dbc_hz": value for name, value in terms.items()})
+    figures.update({f"pn_{name}_dbc_hz": value for name, value in terms.items()})
     return figures
 
 

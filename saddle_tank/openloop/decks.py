@@ -144,3 +144,44 @@ def blocks(path, names, count, rows):
             raise MeasureError(f"{path}: block at line {a + 1} is not {rows} finite rows of {len(names)}")
         data.append(block.T)
     return np.array(data)
+
+
+NOISE_MATCH = 1e-3
+
+
+def noise_sources(path, rows):
+    """A .noise spectrum written as an ascii raw file with each device's part: frequency, the output density
+    and {device path: density}, in V/rtHz. The devices' parts must add in power to the output."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as err:
+        raise MeasureError(f"{path}: cannot read ({err.strerror})") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start, values = lines.index("Variables:") + 1, lines.index("Values:") + 1
+        names = [lines[start + k].split("\t")[2] for k in range(count)]
+        numbers = [float(v) for line in lines[values:] for v in line.split()]
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: not an ascii raw file") from None
+    if points != rows or len(numbers) != points * (count + 1) or names[:1] != ["frequency"]:
+        raise MeasureError(f"{path}: {points} points of {count} vectors, expected {rows} from frequency")
+    data = np.array(numbers).reshape(points, count + 1)
+    if not np.array_equal(data[:, 0], np.arange(points)) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: points out of order or not finite")
+    data = dict(zip(names, data[:, 1:].T))
+    if "onoise_spectrum" not in data:
+        raise MeasureError(f"{path}: no onoise_spectrum")
+    parts = [n for n in data if n.startswith("onoise_") and n != "onoise_spectrum"]
+    # a device's total is followed by its sources, each named after it
+    devices = [n for n in parts if any(m.startswith(n + "_") for m in parts)]
+    output = data["onoise_spectrum"]
+    if not devices or not np.allclose(sum(data[n] ** 2 for n in devices), output ** 2, rtol=NOISE_MATCH, atol=0):
+        raise MeasureError(f"{path}: the devices' noise does not add up to the output's")
+    # onoise_n.xdut.xrg1.nr1: kind, then the instance path
+    paths = [re.sub(r"^[a-z]\.", "", n[len("onoise_"):].lower()) if "." in n else n[len("onoise_"):].lower()
+             for n in devices]
+    if len(set(paths)) != len(paths):
+        raise MeasureError(f"{path}: two devices with one instance path")
+    return data["frequency"], output, dict(zip(paths, (data[n] for n in devices)))

@@ -40,6 +40,14 @@ def total(terms_dbc):
     return 10 * np.log10(np.sum(10 ** (terms / 10), axis=0))
 
 
+def correlated(terms_dbc):
+    """Sum of fully correlated phase-noise terms in dBc/Hz, added in amplitude: the worse case of one source."""
+    terms = np.asarray(terms_dbc, dtype=float)
+    if terms.size == 0 or not np.all(np.isfinite(terms)):
+        raise MeasureError("phase noise: no terms or a non-finite term")
+    return 20 * np.log10(np.sum(10 ** (terms / 20), axis=0))
+
+
 def dbc(linear):
     linear = np.asarray(linear, dtype=float)
     if np.any(linear <= 0):

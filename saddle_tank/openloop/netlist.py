@@ -50,12 +50,61 @@ def only(found, what):
     return found[0]
 
 
+def rhigh_lines(body):
+    """Name and the two ends of each rhigh of a subcircuit body."""
+    found = []
+    for line in body:
+        if line[0].lower() == "x" and "rhigh" in line.lower().split():
+            name, pins, _ = nodes(line, 3)
+            found.append((name, pins[:2]))
+    return found
+
+
+def reach(resistors, start, end):
+    """The rhigh reached from start through any series or parallel arrangement, stopping at end and VSS;
+    an error unless they reach end."""
+    names, seen, todo, reached = [], {start}, [start], False
+    while todo:
+        node = todo.pop()
+        for name, pins in resistors:
+            if node in pins and name not in names:
+                names.append(name)
+                for pin in pins:
+                    if pin == end:
+                        reached = True
+                    elif pin != "VSS" and pin not in seen:
+                        seen.add(pin)
+                        todo.append(pin)
+    if not reached:
+        raise MeasureError(f"core netlist: no rhigh from {start} to {end}")
+    return names
+
+
+def bias_resistors(text):
+    """Each gate's resistors to VBIAS and each varactor node's to VSS, by node: G1, G2, V1, V2."""
+    _, body = subcircuit(text, "core")
+    resistors = rhigh_lines(body)
+    found = {node: reach(resistors, node, end) for node, end in
+             (("G1", "VBIAS"), ("G2", "VBIAS"), ("V1", "VSS"), ("V2", "VSS"))}
+    names = [name.lower() for group in found.values() for name in group]
+    if len(set(names)) != len(names):
+        raise MeasureError("core netlist: a bias rhigh is shared by two of g1, g2, v1 and v2")
+    return found
+
+
 def open_core(text):
     """The core subcircuit as core_open: m1's gate block cut from TANKN onto its own port,
-    and the two varactor-bias resistors returned to their own ports instead of VSS."""
+    and the two varactor-bias resistor paths returned to their own ports instead of VSS."""
     header, body = subcircuit(text, "core")
+    resistors = rhigh_lines(body)
+    returns = {}
+    for side, port in zip(("V1", "V2"), VARACTOR_PORTS):
+        try:
+            returns.update({name: port for name in reach(resistors, side, "VSS")})
+        except MeasureError:
+            raise MeasureError(f"core netlist: no varactor-bias rhigh from {side} to VSS") from None
     out = []
-    cut, returns = [], []
+    cut = []
     for line in body:
         kind = line[0].lower()
         if kind == "x" and "cap_cmim" in line.lower().split():
@@ -65,10 +114,9 @@ def open_core(text):
                 line = " ".join([name] + [CUT_PORT if p == "TANKN" else p for p in pins] + rest)
         elif kind == "x" and "rhigh" in line.lower().split():
             name, pins, rest = nodes(line, 3)
-            for side, port in zip(("V1", "V2"), VARACTOR_PORTS):
-                if pins[0] == side and pins[1] == "VSS":
-                    returns.append(side)
-                    line = " ".join([name, pins[0], port, pins[2]] + rest)
+            if name in returns:
+                ends = [returns[name] if p == "VSS" else p for p in pins[:2]]
+                line = " ".join([name] + ends + [pins[2]] + rest)
         elif kind == "c":
             name, pins, rest = nodes(line, 2)
             # wiring between the gate line and TANKN belongs to the gate block
@@ -76,8 +124,6 @@ def open_core(text):
                 line = " ".join([name] + [CUT_PORT if p == "TANKN" else p for p in pins] + rest)
         out.append(line)
     only(cut, "cap_cmim from TANKN to g1")
-    if sorted(returns) != ["V1", "V2"]:
-        raise MeasureError(f"core netlist: varactor-bias rhigh found on {returns}, expected v1 and v2")
     ports = header[2:]
     return "\n".join([f".subckt core_open {' '.join(ports)} {CUT_PORT} {' '.join(VARACTOR_PORTS)}"]
                      + out + [".ends"]) + "\n"
