@@ -36,7 +36,8 @@ def test_netlist_without_the_core_fails(tmp_path):
 
 def test_split_groups_devices_by_instance_path():
     parts = {"xbias.xb1.nsg13_lv_nmos": np.array([3.0]), "xbias.xm4.nsg13_lv_pmos": np.array([4.0]),
-             "xdut.xrg1.nr1": np.array([1.0]), "xdut.xrg10.nr1": np.array([2.0]), "xdut.xm1.nsg13_lv_nmos": np.array([2.0])}
+             "xdut.xrg1.nr1": np.array([1.0]), "xdut.xrg10.nr1": np.array([2.0]),
+             "xdut.xm1.nsg13_lv_nmos": np.array([2.0])}
     bias, gate, rest = split(parts, [("xbias",)], [("xdut", "xrg1")])
     # xrg10 is not xrg1: whole path parts, not text prefixes
     assert bias == pytest.approx(25.0) and gate == pytest.approx(1.0) and rest == pytest.approx(8.0)

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from saddle_tank.openloop.leeson import (BOLTZMANN, correlated, dbc, density_at, frequency_modulation, leeson, noise_factor,
-                                         pair_density, signal_power, total)
+from saddle_tank.openloop.leeson import (BOLTZMANN, correlated, dbc, density_at, frequency_modulation, leeson,
+                                         noise_factor, pair_density, signal_power, total)
 from saddle_tank.waves import MeasureError
 
 

@@ -59,8 +59,8 @@ def test_missing_or_doubled_subcircuit_fails():
         subcircuit(CORE.split(".ends")[0], "core")
 
 
-GATES = CORE.replace(".ends\n.subckt other", "xrg1 g1 VBIAS VSS rhigh w=1u l=2u b=0\nxrg2 g2 VBIAS VSS rhigh w=1u l=2u b=0\n"
-                     ".ends\n.subckt other")
+GATES = CORE.replace(".ends\n.subckt other", "xrg1 g1 VBIAS VSS rhigh w=1u l=2u b=0\n"
+                     "xrg2 g2 VBIAS VSS rhigh w=1u l=2u b=0\n.ends\n.subckt other")
 
 
 def test_bias_resistors_by_node():

@@ -311,7 +311,9 @@ def phase_noise(env, found, loop, pair, measured, cycle, f0, loaded_q, tank_resi
     # each device's noise at the gates' mean, which the gate sensitivity reads, and at each varactor node
     gate = loop.spectra["gate"][2]
     resistors = loop.resistors
-    bias, gate_r, gate_rest = split(gate, [("xbias",)], [("xdut", r) for r in resistors["G1"] + resistors["G2"]])
+    own = [[("xdut", r) for r in resistors[g]] for g in ("G1", "G2")]
+    bias, gate_1, gate_2, gate_rest = split(gate, [("xbias",)], *own)
+    gate_r = gate_1 + gate_2
     sides = [split(loop.spectra[name][2], [("xdut", r) for r in resistors[node]]) for name, node in
              (("v1", "V1"), ("v2", "V2"))]
     k_gate, k_sides = measured.gate, [measured.varactor * share for share in shares]
@@ -345,7 +347,7 @@ def phase_noise(env, found, loop, pair, measured, cycle, f0, loaded_q, tank_resi
     largest = sorted(((p, v) for p, v in gate.items() if p.split(".")[0] == "xbias"), key=lambda pv: -pv[1][near])
     say(f"noise at 1 MHz: VBIAS {nv(bias)} nV/rtHz at the gates' mean (largest "
         + ", ".join(f"{p.split('.')[1]} {nv(v ** 2)}" for p, v in largest[:3])
-        + f"), gate resistors {nv(gate_r)} at the mean ({nv(gate_r / 2)} a side, {nv(2 * gate_r)} at its own gate), "
+        + f"), gate resistors {nv(gate_1)} and {nv(gate_2)} at the mean (half of each at its own gate), "
         f"varactor-node resistors {nv(sides[0][0])} and {nv(sides[1][0])}, pair gate-referred {nv(gate_referred)}, "
         f"VCT {nv(leeson.density_at(offsets, supply_noise, offsets))}")
     say("phase noise at 1 MHz in dBc/Hz: " + ", ".join(
