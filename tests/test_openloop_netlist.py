@@ -1,6 +1,9 @@
+from pathlib import Path
+
 import pytest
 
-from saddle_tank.openloop.netlist import bias_resistors, open_core, pair_device, subcircuit
+from saddle_tank.openloop.netlist import (bias_resistors, geometries, instance, open_core, pair_device, pair_names,
+                                          subcircuit)
 from saddle_tank.waves import MeasureError
 
 CORE = """* a core as the extraction writes it
@@ -84,3 +87,37 @@ def test_gate_without_a_resistor_to_vbias_fails():
         bias_resistors(GATES.replace("xrg2 g2 VBIAS", "xrg2 g2 VHOLD"))
     with pytest.raises(MeasureError, match="shared"):
         bias_resistors(GATES.replace("xrg2 g2 VBIAS", "xrg2 g2 g1"))
+
+
+CELLS = (Path(__file__).resolve().parent / "cases" / "model_cells.spice").read_text()
+BIAS = {"VDD": "vdd", "VDDD": "vddd", "VSS": "0", "EN": "en", "HOLD": "hold", "THOLD": "thold", "VREF": "vref",
+        "VBIAS": "vbias", "VHOLD": "vhold", "HOLDB": "holdb", "VBN": "vbn", "VBP": "vbp"}
+
+
+def test_instance_in_the_netlists_port_order():
+    assert instance(CELLS, "bias", "xbias", BIAS) == "xbias vdd vddd 0 en hold thold vref vbias vhold holdb vbn vbp bias"
+    shuffled = dict(reversed(list(BIAS.items())))
+    assert instance(CELLS, "bias", "xbias", shuffled).split() == instance(CELLS, "bias", "xbias", BIAS).split()
+
+
+def test_instance_fails_on_a_changed_port_list():
+    grown = CELLS.replace("VHOLD HOLDB VBN VBP\n", "VHOLD HOLDB VBN VBP ENR\n")
+    with pytest.raises(MeasureError, match=r"wire none of \['ENR'\]"):
+        instance(grown, "bias", "xbias", BIAS)
+    with pytest.raises(MeasureError, match=r"no longer find \['VBP'\]"):
+        instance(CELLS.replace("VREF VBP VCT", "VREF VCT"), "rail", "xrail",
+                 {"VDD": "vdd", "VDDD": "vddd", "VSS": "0", "EN": "en", "VREF": "vref", "VBP": "vbp", "VCT": "vct"})
+
+
+def test_geometries_of_the_bias_resistors():
+    names = [n for group in bias_resistors(CELLS).values() for n in group]
+    assert geometries(CELLS, names) == ["w=0.5u l=25u b=11", "w=1u l=2u b=0"]
+    assert geometries(CELLS, ["xrg1", "xrg2"]) == ["w=1u l=2u b=0"]
+    with pytest.raises(MeasureError, match="no rhigh named xrg3"):
+        geometries(CELLS, ["xrg3"])
+
+
+def test_pair_names_by_side():
+    assert pair_names(CELLS) == ("xm1", "xm2")
+    with pytest.raises(MeasureError, match="0 nmos with drain TANKN"):
+        pair_names(CELLS.replace("xm2 TANKN g2", "xm2 TANKN g1"))

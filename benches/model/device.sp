@@ -1,4 +1,4 @@
-pair device alone: drain current over gate and drain voltage, drain-current noise, rhigh noise check
+pair device alone: drain current over gate and drain voltage, drain-current noise
 .include @HEADER@
 vd drive 0 dc 0
 vsense drive drain dc 0
@@ -6,9 +6,6 @@ vg gate 0 dc 0 ac 0
 @DEVICE@
 * drain-current noise as a voltage, through a noiseless current-controlled source
 hsense sense 0 vsense 1
-* a lone varactor-bias rhigh, for its thermal noise against 4kTR
-ir 0 rn dc 0 ac 0
-xrcheck rn 0 0 rhigh w=0.5u l=25u b=11
 .control
 set num_threads=1
 set wr_singlescale
@@ -42,14 +39,5 @@ setplot previous
 set wr_singlescale
 set wr_vecnames
 wrdata pair_noise.dat onoise_spectrum
-destroy all
-
-alter ir dc = @PROBE@
-op
-echo "rhigh_volts $&v(rn)"
-alter ir dc = 0
-op
-noise v(rn) ir lin 1 @CHECK@ @CHECK@
-echo "rhigh_noise $&onoise_spectrum"
 .endc
 .end

@@ -1,4 +1,4 @@
-rail and bias at the class-b load: vct, vbias, vhold and the noise of vct
+rail and bias at the class-b load: vct, vbias, vhold and the noise of vct by device
 .include @HEADER@
 .include @NETLIST@
 vdd vdd 0 dc {vdd} ac 0
@@ -6,8 +6,8 @@ vddd vddd 0 {vddd}
 ven en 0 {vddd}
 vho hold 0 0
 vth thold 0 0
-xbias vdd vddd 0 en hold thold vref vbias vhold holdb vbn vbp bias
-xrail vdd vddd 0 en vref vbp vct rail
+@BIAS@
+@RAIL@
 * the pair as a resistor, its class-b current at vct, as in the rail bench
 rload vct 0 114
 * next stage of vbias and vbn
@@ -18,11 +18,11 @@ op
 echo "vct = $&v(vct)"
 echo "vbias = $&v(vbias)"
 echo "vhold = $&v(vhold)"
-noise v(vct) vdd dec 10 @NSTART@ @NSTOP@
+* each device's part kept (one summary point)
+set filetype=ascii
+noise v(vct) vdd dec 10 @NSTART@ @NSTOP@ 1
 * noise leaves its integrated plot current
 setplot previous
-set wr_singlescale
-set wr_vecnames
-wrdata supply_noise.dat onoise_spectrum
+write supply_noise.raw
 .endc
 .end

@@ -28,6 +28,10 @@ FREQUENCY_MATCH = 0.02
 RHIGH_MATCH = 0.02
 RHIGH_PROBE = 1e-6
 NOISE = ["frequency", "onoise_spectrum"]
+# how the model's decks wire the bias and rail blocks, port by port: the one place to follow their port lists
+BIAS_WIRING = {"VDD": "vdd", "VDDD": "vddd", "VSS": "0", "EN": "en", "HOLD": "hold", "THOLD": "thold", "VREF": "vref",
+               "VBIAS": "vbias", "VHOLD": "vhold", "HOLDB": "holdb", "VBN": "vbn", "VBP": "vbp"}
+RAIL_WIRING = {"VDD": "vdd", "VDDD": "vddd", "VSS": "0", "EN": "en", "VREF": "vref", "VBP": "vbp", "VCT": "vct"}
 
 
 def say(text):
@@ -57,16 +61,23 @@ class Blocks:
     supply_noise: tuple
 
 
-def blocks(run, env):
-    text = decks.simulate(run, "supply.sp", band({"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"]}))
-    noise = decks.columns(os.path.join(run, "supply_noise.dat"), NOISE, NOISE_POINTS)
-    return Blocks(decks.value(text, "vct"), decks.value(text, "vbias"), decks.value(text, "vhold"), tuple(noise))
+def wiring(text):
+    """The instance lines of the bias and rail blocks for the decks, in the netlist's port order."""
+    return {"BIAS": netlist.instance(text, "bias", "xbias", BIAS_WIRING),
+            "RAIL": netlist.instance(text, "rail", "xrail", RAIL_WIRING)}
 
 
-def start_transient(run, env, vct):
+def blocks(run, env, wired):
+    text = decks.simulate(run, "supply.sp", band({"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
+                                                  **wired}))
+    noise = decks.noise_sources(os.path.join(run, "supply_noise.raw"), NOISE_POINTS)
+    return Blocks(decks.value(text, "vct"), decks.value(text, "vbias"), decks.value(text, "vhold"), noise)
+
+
+def start_transient(run, env, wired, vct):
     steps = {s.name: s for s in transient.STEPS}
     return decks.start(run, "transient.sp", {
-        "HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
+        "HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "BIAS": wired["BIAS"],
         "SUPPLY_WAVE": transient.wave(vct, steps["supply"], SUPPLY_STEP),
         "TUNE_WAVE": transient.wave(TUNE, steps["tune"], TUNE_STEP),
         "BIAS_WAVE": transient.wave(0.0, steps["bias"], BIAS_STEP),
@@ -80,6 +91,7 @@ class OpenLoop:
     biases: np.ndarray
     couplings: np.ndarray
     resistors: dict
+    pair: tuple
     gate_dc: float
     tankp_dc: float
     sweep: list
@@ -89,9 +101,10 @@ class OpenLoop:
     transfer: dict
 
 
-def open_loop(run, env, vct, biases, resistors):
+def open_loop(run, env, wired, vct, biases, resistors, pair):
     text = decks.simulate(run, "openloop.sp", band({
         "HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "OPEN": "core_open.spice",
+        "BIAS": wired["BIAS"],
         "VTUNE": TUNE, "VCT": f"{vct:.6f}", "BIASES": decks.listing(biases),
         "POINTS": POINTS, "FSTART": f"{FSTART:.4g}", "FSTOP": f"{FSTOP:.4g}", "FPROBE": "10e9", "STEP": SIDE_STEP,
         "HPOINTS": HARMONIC[0], "HSTART": f"{HARMONIC[1]:.4g}", "HSTOP": f"{HARMONIC[2]:.4g}"}))
@@ -112,7 +125,7 @@ def open_loop(run, env, vct, biases, resistors):
     transfer = {"frequency": data[0]}
     transfer.update({name: data[1 + 2 * k] + 1j * data[2 + 2 * k] for k, name in enumerate(nodes)})
     couplings = np.array([r[1] for r in rows])
-    return OpenLoop(biases, couplings, resistors, gate_dc, tankp_dc, sweep, sides, harmonic, spectra, transfer)
+    return OpenLoop(biases, couplings, resistors, pair, gate_dc, tankp_dc, sweep, sides, harmonic, spectra, transfer)
 
 
 @dataclass
@@ -121,8 +134,6 @@ class Device:
     table: describing.DeviceTable
     noise: RegularGridInterpolator
     low_noise: tuple
-    rhigh_ohm: float
-    rhigh_density: float
 
 
 def device(run, env, text, vct, bias):
@@ -133,7 +144,7 @@ def device(run, env, text, vct, bias):
         "HEADER": env["SIGNOFF_HEADER"], "DEVICE": netlist.pair_device(text),
         "DRAINS": decks.listing(DRAINS), "GATES": f"{GATES[0]} {GATES[1]} {GATES[2]}",
         "NOISE_DRAINS": decks.listing(NOISE_GRID), "NOISE_GATES": decks.listing(NOISE_GRID),
-        "FREQUENCY": "10e9", "DRAIN": f"{vct:.6f}", "BIAS": f"{bias:.6f}", "PROBE": RHIGH_PROBE, "CHECK": "1e5"}))
+        "FREQUENCY": "10e9", "DRAIN": f"{vct:.6f}", "BIAS": f"{bias:.6f}"}))
     gates = np.round(np.arange(GATES[0], GATES[1] + GATES[2] / 2, GATES[2]), 6)
     data = decks.blocks(table_path, ["v-sweep", "i(vsense)"], DRAINS.size, gates.size)
     if not np.allclose(data[:, 0, :], gates, atol=1e-9):
@@ -148,9 +159,28 @@ def device(run, env, text, vct, bias):
     noise = RegularGridInterpolator((NOISE_GRID, NOISE_GRID), grid)
 
     low = tuple(decks.columns(os.path.join(run, "pair_noise.dat"), NOISE, NOISE_POINTS))
-    volts = decks.echoed(log, "rhigh_volts", 1)[0][0]
-    density = decks.echoed(log, "rhigh_noise", 1)[0][0]
-    return Device(table, noise, low, volts / RHIGH_PROBE, density ** 2)
+    return Device(table, noise, low)
+
+
+def rhigh(run, env, geometries):
+    """Each rhigh geometry of the core's bias resistors alone at the corner: (geometry, ohm, V^2/Hz in .noise)."""
+    found = []
+    for k, geometry in enumerate(geometries, start=1):
+        log = decks.simulate(run, "rhigh.sp", {"HEADER": env["SIGNOFF_HEADER"], "GEOMETRY": geometry,
+                                               "PROBE": RHIGH_PROBE, "CHECK": "1e5"}, out=f"rhigh_{k}.sp")
+        volts = decks.echoed(log, "rhigh_volts", 1)[0][0]
+        density = decks.echoed(log, "rhigh_noise", 1)[0][0]
+        found.append((geometry, volts / RHIGH_PROBE, density ** 2))
+    return found
+
+
+def thermal(ohm, density, temperature):
+    """Ratio of a resistor's .noise density to 4kTR; an error beyond RHIGH_MATCH, since a resistor that makes
+    less than 4kTR would make the phase-noise estimate optimistic."""
+    ratio = density / (4 * leeson.BOLTZMANN * temperature * ohm)
+    if abs(ratio - 1) > RHIGH_MATCH:
+        raise MeasureError(f"rhigh of {ohm * 1e-3:.3f} kohm makes {ratio:.3f} times 4kTR in .noise")
+    return ratio
 
 
 def simulate(env):
@@ -161,17 +191,19 @@ def simulate(env):
     with open(os.path.join(run, "core_open.spice"), "w") as handle:
         handle.write(netlist.open_core(text))
     resistors = netlist.bias_resistors(text)
-    found = blocks(run, env)
+    wired = wiring(text)
+    found = blocks(run, env, wired)
     say(f"rail and bias blocks: VCT {found.supply:.4f} V at the class-B load, VBIAS {found.bias:.4f} V, "
         f"VHOLD {found.hold:.4f} V")
-    running = start_transient(run, env, found.supply)
+    running = start_transient(run, env, wired, found.supply)
     try:
         biases = np.unique(np.round(np.concatenate([BIASES, [found.bias, found.hold]]), 4))
-        loop = open_loop(run, env, found.supply, biases, resistors)
+        loop = open_loop(run, env, wired, found.supply, biases, resistors, netlist.pair_names(text))
         pair = device(run, env, text, found.supply, found.bias)
+        checks = rhigh(run, env, netlist.geometries(text, [n for names in resistors.values() for n in names]))
     finally:
         decks.finish(*running)
-    return found, loop, pair, transient.measure(os.path.join(run, "transient.dat"))
+    return found, loop, pair, checks, transient.measure(os.path.join(run, "transient.dat"))
 
 
 @dataclass
@@ -257,32 +289,55 @@ def tank_of(found, loop, pair, sweep):
     return describing.Tank(critical, found.bias, found.supply, series, loop.biases, loop.couplings, load2, coupling2)
 
 
-def split(parts, *groups):
-    """Noise densities (V^2/Hz) of each group of devices, by instance path prefix, and of the rest;
-    an error if a prefix has no device, so that nothing named is left out."""
+def matches(path, prefix):
+    """An instance path under a prefix, whole names only (xrg10 is not under xrg1)."""
+    return tuple(path.split("."))[:len(prefix)] == tuple(n.lower() for n in prefix)
+
+
+def group(values, *groups):
+    """Sums of per-device values by groups of instance path prefixes, and of the rest; an error if a prefix
+    has no device, so that nothing named is left out."""
     found = [0.0] * len(groups)
     rest = 0.0
-    for path, density in parts.items():
-        names = tuple(path.split("."))
-        k = [i for i, group in enumerate(groups) if any(names[:len(p)] == tuple(n.lower() for n in p) for p in group)]
+    for path, value in values.items():
+        k = [i for i, prefixes in enumerate(groups) if any(matches(path, p) for p in prefixes)]
         if len(k) > 1:
             raise MeasureError(f"noise source {path} in two groups")
         if k:
-            found[k[0]] = found[k[0]] + density ** 2
+            found[k[0]] = found[k[0]] + value
         else:
-            rest = rest + density ** 2
-    for group in groups:
-        for prefix in group:
-            if not any(tuple(path.split("."))[:len(prefix)] == tuple(n.lower() for n in prefix) for path in parts):
+            rest = rest + value
+    for prefixes in groups:
+        for prefix in prefixes:
+            if not any(matches(path, prefix) for path in values):
                 raise MeasureError(f"no noise from {'.'.join(prefix)} in the spectrum")
     return (*found, rest)
 
 
+def by_device(offsets, paths):
+    """Each device's phase noise (linear, per Hz) over every path by which it moves the frequency; paths are
+    (K in Hz/V, {device: density at that node in V/rtHz}). A device's paths add in amplitude, devices in power."""
+    swing = {}
+    for sensitivity, parts in paths:
+        for device, density in parts.items():
+            swing[device] = swing.get(device, 0.0) + np.abs(sensitivity) * density
+    return {device: leeson.frequency_modulation(offsets, s, 1.0) for device, s in swing.items()}
+
+
+def device_path(parts, prefix):
+    """The one noise source of a spectrum under an instance path prefix."""
+    found = [path for path in parts if matches(path, prefix)]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} noise sources under {'.'.join(prefix)}, expected one")
+    return found[0]
+
+
 def phase_noise(env, found, loop, pair, measured, cycle, f0, loaded_q, tank_resistance):
-    """Leeson on the tank and the pair's cycle-averaged noise, and the FM terms K^2 S / (2 fm^2)."""
+    """Leeson on the tank and the pair's cycle-averaged noise, and the FM terms K^2 S / (2 fm^2) device by device."""
     temperature = float(env["SIGNOFF_TEMP"]) + 273.15
-    offsets, supply_noise = found.supply_noise
-    for name, spectrum in list(loop.spectra.items()) + [("transfer", (loop.transfer["frequency"],))]:
+    offsets, supply_total, supply = found.supply_noise
+    for name, spectrum in list(loop.spectra.items()) + [("transfer", (loop.transfer["frequency"],)),
+                                                        ("pair", pair.low_noise)]:
         if not np.allclose(spectrum[0], offsets, rtol=1e-6):
             raise MeasureError(f"{name} taken at other offsets than the rail's noise")
 
@@ -301,81 +356,73 @@ def phase_noise(env, found, loop, pair, measured, cycle, f0, loaded_q, tank_resi
         f"{shares[0]:.3f} and {shares[1]:.3f}), {measured.gate * 1e-6:.0f} MHz/V on the gates' dc, "
         f"{measured.centre * 1e-6:.0f} MHz/V on the centre tap")
 
-    fm = leeson.frequency_modulation
     t = loop.transfer
     # above the varactor-bias corner the varactor gates follow vct through their coupling caps
-    supply_gain = np.abs(measured.centre * t["ct"] - measured.varactor * (shares[0] * t["v1"] + shares[1] * t["v2"])
-                         + measured.gate * t["gate"])
-    say(f"vct reaches the frequency with {np.interp(OFFSET, offsets, supply_gain) * 1e-6:.0f} MHz/V at 1 MHz")
-
-    # each device's noise at the gates' mean, which the gate sensitivity reads, and at each varactor node
-    gate = loop.spectra["gate"][2]
-    resistors = loop.resistors
-    own = [[("xdut", r) for r in resistors[g]] for g in ("G1", "G2")]
-    bias, gate_1, gate_2, gate_rest = split(gate, [("xbias",)], *own)
-    gate_r = gate_1 + gate_2
-    sides = [split(loop.spectra[name][2], [("xdut", r) for r in resistors[node]]) for name, node in
-             (("v1", "V1"), ("v2", "V2"))]
+    k_vct = np.abs(measured.centre * t["ct"] - measured.varactor * (shares[0] * t["v1"] + shares[1] * t["v2"])
+                   + measured.gate * t["gate"])
     k_gate, k_sides = measured.gate, [measured.varactor * share for share in shares]
-    gate_referred = leeson.density_at(*pair.low_noise, offsets) / float(pair.table.gm(found.bias, loop.tankp_dc)) ** 2
-    terms = {
-        "leeson": leeson.leeson(offsets, f0, loaded_q, factor, power, temperature),
-        "vct": leeson.dbc(fm(offsets, supply_gain, leeson.density_at(offsets, supply_noise, offsets))),
-        # the bias block's output as both gates see it, with the whole gate sensitivity
-        "vbias": leeson.dbc(fm(offsets, k_gate, bias)),
-        # each gate's own resistors reach the mean at half their gate's noise: half the sensitivity on its
-        # own gate; the two sides are independent and add in power
-        "gate_r": leeson.dbc(fm(offsets, k_gate, gate_r)),
-        # each varactor node's resistors with that side's share
-        "varactor_r": leeson.dbc(sum(fm(offsets, k, own) for k, (own, _) in zip(k_sides, sides))),
-        # each pair device's low-frequency noise, referred to its gate, with half the gates' sensitivity
-        "flicker": leeson.dbc(2 * fm(offsets, k_gate / 2, gate_referred)),
-        # the rest at the same nodes: hold switches, pair, varactor wells, tank loss, next stages; and what the
-        # bias block and gate resistors leave on the varactor nodes, which the gate sensitivity already holds
-        "other": leeson.dbc(fm(offsets, k_gate, gate_rest) + sum(fm(offsets, k, rest) for k, (_, rest) in
-                                                                 zip(k_sides, sides))),
-    }
-    # vct and vbias both come from the one reference (through the rail and through the replica), so they add
-    # in amplitude, the worse case; every other term is its own devices' and adds in power
-    overall = leeson.total([leeson.correlated([terms["vct"], terms["vbias"]])] +
-                           [terms[n] for n in terms if n not in ("vct", "vbias")])
 
-    def nv(density):
-        return f"{np.sqrt(np.interp(np.log(OFFSET), np.log(offsets), density)) * 1e9:.2f}"
-
-    near = int(np.argmin(abs(offsets - OFFSET)))
-    largest = sorted(((p, v) for p, v in gate.items() if p.split(".")[0] == "xbias"), key=lambda pv: -pv[1][near])
-    say(f"noise at 1 MHz: VBIAS {nv(bias)} nV/rtHz at the gates' mean (largest "
-        + ", ".join(f"{p.split('.')[1]} {nv(v ** 2)}" for p, v in largest[:3])
-        + f"), gate resistors {nv(gate_1)} and {nv(gate_2)} at the mean (half of each at its own gate), "
-        f"varactor-node resistors {nv(sides[0][0])} and {nv(sides[1][0])}, pair gate-referred {nv(gate_referred)}, "
-        f"VCT {nv(leeson.density_at(offsets, supply_noise, offsets))}")
-    say("phase noise at 1 MHz in dBc/Hz: " + ", ".join(
-        f"{n} {float(np.interp(np.log(OFFSET), np.log(offsets), v)):.2f}" for n, v in terms.items())
-        + f"; total {float(np.interp(np.log(OFFSET), np.log(offsets), overall)):.2f}")
-
-    with open(os.path.join(env["SIGNOFF_DIR"], "phase_noise.txt"), "w") as handle:
-        handle.write(f"# phase noise of the model at {env['SIGNOFF_CORNER']} in dBc/Hz, an estimate built on .noise "
-                     "(ngspice has no periodic noise); vct and vbias add in amplitude, the rest in power\n")
-        handle.write("# offset_hz total " + " ".join(terms) + "\n")
-        for k, offset in enumerate(offsets):
-            handle.write(f"{offset:.6g} {overall[k]:.2f} " + " ".join(f"{terms[n][k]:.2f}" for n in terms) + "\n")
+    # each device's noise at the gates' mean, which the gate sensitivity reads (half of a gate's own noise:
+    # half the sensitivity on its own gate), and at each varactor node with that side's share
+    gate, v1, v2 = (loop.spectra[name][2] for name in ("gate", "v1", "v2"))
+    # each pair device's low-frequency drain noise referred to its own gate
+    referred = np.sqrt(leeson.density_at(*pair.low_noise, offsets)) / float(pair.table.gm(found.bias, loop.tankp_dc))
+    core = [(k_gate, gate), (k_sides[0], v1), (k_sides[1], v2),
+            (k_gate / 2, {device_path(gate, ("xdut", name)): referred for name in loop.pair})]
+    rail = [(k_vct, supply)]
+    resistors = loop.resistors
+    named = {"vbias": [("xbias",)],
+             "gate_r": [("xdut", r) for node in ("G1", "G2") for r in resistors[node]],
+             "varactor_r": [("xdut", r) for node in ("V1", "V2") for r in resistors[node]],
+             "flicker": [("xdut", name) for name in loop.pair]}
+    *parts, rest = group(by_device(offsets, core), *named.values())
+    terms = {"leeson": leeson.leeson(offsets, f0, loaded_q, factor, power, temperature),
+             "vct": leeson.dbc(sum(by_device(offsets, rail).values()))}
+    terms.update({name: leeson.dbc(part) for name, part in zip(named, parts)})
+    # hold switches, pair through its own .noise, varactor wells, tank loss, next stages, the copies of the deck
+    terms["other"] = leeson.dbc(rest)
+    # the reference reaches both VCT and VBIAS: device by device, its paths add in amplitude
+    overall = leeson.total([terms["leeson"], leeson.dbc(sum(by_device(offsets, rail + core).values()))])
 
     def at_offset(values):
         return float(np.interp(np.log(OFFSET), np.log(offsets), values))
 
-    return factor, at_offset(overall), {name: at_offset(values) for name, values in terms.items()}
+    def nv(parts, prefixes, scale=1.0):
+        density = group({p: v ** 2 for p, v in parts.items()}, prefixes)[0]
+        return f"{np.sqrt(at_offset(density)) * scale * 1e9:.2f}"
+
+    near = int(np.argmin(abs(offsets - OFFSET)))
+    largest = sorted(((p, v) for p, v in gate.items() if matches(p, ("xbias",))), key=lambda pv: -pv[1][near])
+    say(f"sensitivities at 1 MHz: VCT {at_offset(k_vct) * 1e-6:.0f} MHz/V, gates' mean {k_gate * 1e-6:.0f} MHz/V "
+        f"(half on each gate), varactor nodes {k_sides[0] * 1e-6:.0f} and {k_sides[1] * 1e-6:.0f} MHz/V")
+    say(f"noise at 1 MHz in nV/rtHz: VCT {np.sqrt(at_offset(supply_total ** 2)) * 1e9:.2f}, VBIAS "
+        f"{nv(gate, [('xbias',)])} at the gates' mean (largest "
+        + ", ".join(f"{p.split('.')[1]} {v[near] * 1e9:.2f}" for p, v in largest[:3])
+        + "), gate resistors " + " and ".join(nv(gate, [("xdut", r) for r in resistors[g]], 2) for g in ("G1", "G2"))
+        + " at their own gates, varactor-node resistors "
+        + " and ".join(nv(s, [("xdut", r) for r in resistors[n]]) for s, n in ((v1, "V1"), (v2, "V2")))
+        + f", pair gate-referred {at_offset(referred) * 1e9:.2f}")
+    say("phase noise at 1 MHz in dBc/Hz: " + ", ".join(f"{n} {at_offset(v):.2f}" for n, v in terms.items())
+        + f"; total {at_offset(overall):.2f} (the terms in power {at_offset(leeson.total(list(terms.values()))):.2f})")
+
+    with open(os.path.join(env["SIGNOFF_DIR"], "phase_noise.txt"), "w") as handle:
+        handle.write(f"# phase noise of the model at {env['SIGNOFF_CORNER']} in dBc/Hz, an estimate built on .noise "
+                     "(ngspice has no periodic noise); each device's paths add in amplitude, devices in power\n")
+        handle.write("# offset_hz total " + " ".join(terms) + "\n")
+        for k, offset in enumerate(offsets):
+            handle.write(f"{offset:.6g} {overall[k]:.2f} " + " ".join(f"{terms[n][k]:.2f}" for n in terms) + "\n")
+
+    return factor, at_offset(overall), {name: at_offset(values) for name, values in terms.items()}, at_offset(k_vct)
 
 
 def model(env):
-    found, loop, pair, measured = simulate(env)
+    found, loop, pair, checks, measured = simulate(env)
 
     temperature = float(env["SIGNOFF_TEMP"]) + 273.15
-    expected = 4 * leeson.BOLTZMANN * temperature * pair.rhigh_ohm
-    say(f"lone rhigh of {pair.rhigh_ohm * 1e-3:.1f} kohm: {pair.rhigh_density:.4g} V^2/Hz in .noise, "
-        f"4kTR {expected:.4g}")
-    if abs(pair.rhigh_density / expected - 1) > RHIGH_MATCH:
-        raise MeasureError("rhigh makes no 4kTR in .noise, so the phase-noise estimate would be optimistic")
+    for geometry, ohm, density in checks:
+        ratio = thermal(ohm, density, temperature)
+        say(f"lone rhigh {geometry} at {temperature - 273.15:.0f} C: {ohm * 1e-3:.3f} kohm, {density:.4g} V^2/Hz "
+            f"in .noise, {ratio:.4f} times 4kTR")
 
     sweep = loop_gains(loop.sweep)
     tank = tank_of(found, loop, pair, sweep)
@@ -399,7 +446,7 @@ def model(env):
     tank_resistance = 1 / loopgain.at(sweep.f, loopgain.closed_admittance(passive), f0).real
     say(f"tank loss alone {tank_resistance:.1f} ohm differential, with the pair cut off; "
         f"the drive at loop gain one implies {2 / tank.critical:.1f} ohm")
-    factor, total, terms = phase_noise(env, found, loop, pair, measured, cycle, f0, loaded_q, tank_resistance)
+    factor, total, terms, k_vct = phase_noise(env, found, loop, pair, measured, cycle, f0, loaded_q, tank_resistance)
 
     figures = {
         "amp_error_pct": abs(cycle.peak - measured.amplitude) / measured.amplitude * 100,
@@ -425,6 +472,7 @@ def model(env):
         "varactor_mhz_per_v": measured.varactor * 1e-6,
         "gate_mhz_per_v": measured.gate * 1e-6,
         "centre_tap_mhz_per_v": measured.centre * 1e-6,
+        "vct_1mhz_mhz_per_v": k_vct * 1e-6,
     })
     figures.update({f"pn_{name}_dbc_hz": value for name, value in terms.items()})
     return figures

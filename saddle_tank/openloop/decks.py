@@ -26,19 +26,19 @@ def listing(values, digits=4):
     return " ".join(f"{v:.{digits}f}" for v in values)
 
 
-def write_deck(run, name, values):
+def write_deck(run, name, values, out=None):
     with open(os.path.join(TEMPLATES, name)) as handle:
         text = fill(handle.read(), values)
-    path = os.path.join(run, name)
+    path = os.path.join(run, out or name)
     with open(path, "w") as handle:
         handle.write(text)
     return path
 
 
-def start(run, name, values):
-    """Write a deck from its template and start ngspice on it in the run folder."""
-    deck = write_deck(run, name, values)
-    log = open(os.path.join(run, name.replace(".sp", ".log")), "w")
+def start(run, name, values, out=None):
+    """Write a deck from its template (under the name out, if given) and start ngspice on it in the run folder."""
+    deck = write_deck(run, name, values, out)
+    log = open(os.path.join(run, os.path.basename(deck).replace(".sp", ".log")), "w")
     process = subprocess.Popen(["ngspice", "-b", deck], cwd=run, stdout=log, stderr=subprocess.STDOUT, text=True)
     return process, log
 
@@ -58,8 +58,8 @@ def finish(process, log):
     return text
 
 
-def simulate(run, name, values):
-    return finish(*start(run, name, values))
+def simulate(run, name, values, out=None):
+    return finish(*start(run, name, values, out))
 
 
 def echoed(text, key, count):

@@ -129,6 +129,31 @@ def open_core(text):
                      + out + [".ends"]) + "\n"
 
 
+def geometries(text, names):
+    """The distinct parameter texts of the named rhigh of the core, as drawn."""
+    _, body = subcircuit(text, "core")
+    found = {}
+    for line in body:
+        if line[0].lower() == "x" and "rhigh" in line.lower().split():
+            name, _, rest = nodes(line, 3)
+            found[name.lower()] = " ".join(rest[1:])
+    missing = [n for n in names if n.lower() not in found]
+    if missing:
+        raise MeasureError(f"core netlist: no rhigh named {', '.join(missing)}")
+    return sorted({found[n.lower()] for n in names})
+
+
+def pair_names(text):
+    """Instance names of m1 (drain TANKP, gate g1) and m2 (drain TANKN, gate g2)."""
+    _, body = subcircuit(text, "core")
+    sides = []
+    for drain, gate in (("TANKP", "G1"), ("TANKN", "G2")):
+        found = [nodes(line, 4)[0] for line in body if line[0].lower() == "x" and "sg13_lv_nmos" in line.lower().split()
+                 and nodes(line, 4)[1] == [drain, gate, "VSS", "VSS"]]
+        sides.append(only(found, f"nmos with drain {drain}, gate {gate.lower()} and source VSS"))
+    return tuple(sides)
+
+
 def pair_device(text):
     """The instance line of m1 (drain on TANKP, gate g1, source VSS) with its own nodes replaced."""
     _, body = subcircuit(text, "core")
@@ -139,3 +164,15 @@ def pair_device(text):
             if pins == ["TANKP", "G1", "VSS", "VSS"]:
                 found.append(" ".join(["xpair", "drain", "gate", "0", "0"] + rest))
     return only(found, "nmos with drain TANKP, gate g1 and source VSS")
+
+
+def instance(text, cell, name, wiring):
+    """An instance line of cell in the netlist's port order, each port on its node in wiring;
+    an error if the netlist's ports and the wiring's differ."""
+    header, _ = subcircuit(text, cell)
+    ports = [p.upper() for p in header[2:]]
+    missing = [p for p in ports if p not in wiring]
+    extra = [p for p in wiring if p not in ports]
+    if missing or extra:
+        raise MeasureError(f"{cell} ports: the model's decks wire none of {missing} and no longer find {extra}")
+    return " ".join([name] + [wiring[p] for p in ports] + [cell])
