@@ -4,7 +4,8 @@ import sys
 import numpy as np
 import pytest
 
-from saddle_tank.openloop.decks import blocks, columns, echoed, fill, finish, listing, noise_sources, value
+from saddle_tank.openloop.decks import (blocks, columns, echoed, fill, finish, listing, noise_sources, value,
+                                        write_deck)
 from saddle_tank.waves import MeasureError
 
 
@@ -132,3 +133,13 @@ def test_finish_fails_on_an_error_line(tmp_path, line):
 def test_finish_fails_on_an_exit_code(tmp_path):
     with pytest.raises(MeasureError, match="exit 1"):
         run(tmp_path, 1, ["vct = 0.377"])
+
+
+def test_rhigh_deck_written_under_its_own_name(tmp_path):
+    # one deck a geometry, each kept beside the others
+    for k, geometry in enumerate(("w=1u l=2u b=0", "w=0.5u l=25u b=11"), start=1):
+        write_deck(tmp_path, "rhigh.sp", {"HEADER": "h.spice", "GEOMETRY": geometry, "PROBE": 1e-6, "CHECK": "1e5"},
+                   f"rhigh_{k}.sp")
+    assert "xr rn 0 0 rhigh w=1u l=2u b=0" in (tmp_path / "rhigh_1.sp").read_text()
+    assert "xr rn 0 0 rhigh w=0.5u l=25u b=11" in (tmp_path / "rhigh_2.sp").read_text()
+    assert not (tmp_path / "rhigh.sp").exists()
