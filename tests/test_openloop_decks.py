@@ -4,7 +4,8 @@ import sys
 import numpy as np
 import pytest
 
-from saddle_tank.openloop.decks import blocks, columns, echoed, fill, finish, listing, value
+from saddle_tank.openloop.decks import (blocks, columns, echoed, fill, finish, listing, noise_sources, value,
+                                        write_deck)
 from saddle_tank.waves import MeasureError
 
 
@@ -78,6 +79,40 @@ def test_blocks_of_an_appended_file(tmp_path):
         blocks(short, ["v-sweep", "i(vsense)"], 2, 2)
 
 
+def raw(path, names, rows):
+    """An ascii raw file as ngspice writes a noise spectrum: index and frequency, then one value a line."""
+    head = ["Title: t", "Plotname: Noise Spectral Density Curves", "Flags: real", f"No. Variables: {len(names)}",
+            f"No. Points: {len(rows)}", "Variables:"]
+    head += [f"\t{k}\t{n}\tvoltage-density" for k, n in enumerate(names)] + ["Values:"]
+    for k, row in enumerate(rows):
+        head += [f" {k}\t{row[0]:e}"] + [f"\t{v:e}" for v in row[1:]]
+    path.write_text("\n".join(head) + "\n")
+    return path
+
+
+NAMES = ["frequency", "inoise_spectrum", "onoise_n.xdut.xrg1.nr1", "onoise_n.xdut.xrg1.nr1_body thermal noise",
+         "onoise_n.xbias.xb1.nsg13_lv_nmos", "onoise_n.xbias.xb1.nsg13_lv_nmos_flicker",
+         "onoise_n.xbias.xb1.nsg13_lv_nmos_idid", "onoise_rct", "onoise_rct_thermal", "onoise_spectrum"]
+
+
+def test_noise_sources_by_device(tmp_path):
+    rows = [[f, 1, 3e-9, 3e-9, 4e-9, 3.9e-9, 0.9e-9, 1e-12, 1e-12, np.sqrt(25e-18 + 1e-24)] for f in (1e5, 1e6)]
+    f, output, parts = noise_sources(raw(tmp_path / "n.raw", NAMES, rows), 2)
+    assert np.allclose(f, [1e5, 1e6]) and np.allclose(output, 5e-9, rtol=1e-6)
+    assert sorted(parts) == ["rct", "xbias.xb1.nsg13_lv_nmos", "xdut.xrg1.nr1"]
+    assert np.allclose(parts["xdut.xrg1.nr1"], 3e-9)
+
+
+def test_noise_sources_must_add_up(tmp_path):
+    rows = [[f, 1, 3e-9, 3e-9, 4e-9, 3.9e-9, 0.9e-9, 1e-12, 1e-12, 6e-9] for f in (1e5, 1e6)]
+    with pytest.raises(MeasureError, match="does not add up"):
+        noise_sources(raw(tmp_path / "n.raw", NAMES, rows), 2)
+    with pytest.raises(MeasureError, match="2 points"):
+        noise_sources(tmp_path / "n.raw", 3)
+    with pytest.raises(MeasureError, match="cannot read"):
+        noise_sources(tmp_path / "none.raw", 2)
+
+
 def run(tmp_path, code, lines):
     log = open(tmp_path / "x.log", "w")
     script = "import sys\n" + "".join(f"print({line!r})\n" for line in lines) + f"sys.exit({code})\n"
@@ -98,3 +133,13 @@ def test_finish_fails_on_an_error_line(tmp_path, line):
 def test_finish_fails_on_an_exit_code(tmp_path):
     with pytest.raises(MeasureError, match="exit 1"):
         run(tmp_path, 1, ["vct = 0.377"])
+
+
+def test_rhigh_deck_written_under_its_own_name(tmp_path):
+    # one deck a geometry, each kept beside the others
+    for k, geometry in enumerate(("w=1u l=2u b=0", "w=0.5u l=25u b=11"), start=1):
+        write_deck(tmp_path, "rhigh.sp", {"HEADER": "h.spice", "GEOMETRY": geometry, "PROBE": 1e-6, "CHECK": "1e5"},
+                   f"rhigh_{k}.sp")
+    assert "xr rn 0 0 rhigh w=1u l=2u b=0" in (tmp_path / "rhigh_1.sp").read_text()
+    assert "xr rn 0 0 rhigh w=0.5u l=25u b=11" in (tmp_path / "rhigh_2.sp").read_text()
+    assert not (tmp_path / "rhigh.sp").exists()
