@@ -7,12 +7,12 @@ vho ho0 0 pwl(0 {vddd} 11n {vddd} 11.05n 0)
 rho ho0 hold 500
 vth thold 0 0
 xdut vdd vddd 0 en hold thold vref vbias vhold holdb vbn vbp bias
-* core gate network: 600 ff blocks to the tank at ac ground, 6 kohm rhigh to vbias,
+* core gate network: 600 ff blocks to the tank at ac ground, 3 kohm rhigh to vbias,
 * pmos hold switches as drawn in the core
 xg1 g1 0 cap_cmim w=21u l=21u
 xg2 g2 0 cap_cmim w=21u l=21u
-xr1 g1 vbias 0 rhigh w=0.5u l=2u b=0
-xr2 g2 vbias 0 rhigh w=0.5u l=2u b=0
+xr1 g1 vbias 0 rhigh w=1u l=2u b=0
+xr2 g2 vbias 0 rhigh w=1u l=2u b=0
 xs1 g1 holdb vhold vhold sg13_lv_pmos w=32u l=0.13u ng=16
 xs2 g2 holdb vhold vhold sg13_lv_pmos w=32u l=0.13u ng=16
 * buffer and detector mirror gates on vbn

@@ -118,20 +118,19 @@ def draw_side(cell):
     cuts(cell, "Via1", x - 1.67, y - 1.55, x + 8.34, y - 1.15)
 
     # gate bias resistor: g2 above, vbias below
-    place(cell, "rhigh", -2.9, -26.5, w="0.5u", l="2u", b=0)
+    place(cell, "rhigh", -2.9, -26.5, w="1u", l="2u", b=0)
     via(cell, "Metal1", "Metal2", -2.88, -24.35, -2.42, -24.05)
     box(cell, "Metal2", -2.88, -24.6, -2.42, -24.05)
     box(cell, "Metal1", -2.88, -28.6, -2.42, -26.65)
     via(cell, "Metal1", "Metal2", -2.88, -28.6, -2.42, -28.1)
     box(cell, "Metal2", -2.88, -28.6, 0.0, -28.1)
 
-    # varactor gate resistor, turned: v1 at its upper head, vss at its lower
-    place(cell, "rhigh", -27.3, -10.7, rotation=90, w="0.5u", l="25u", b=11)
-    box(cell, "Metal1", -27.11, -3.2, -25.7, -2.74)
+    # varactor gate resistor: v1 at its upper head, vss at its lower
+    place(cell, "rhigh", -27.6, -5.35, w="1.5u", l="2u", b=0)
+    box(cell, "Metal1", -27.58, -3.2, -25.7, -2.94)
     via(cell, "Metal1", "Metal5", -26.5, -3.3, -25.7, -2.5)
     box(cell, "Metal5", -26.5, -2.5, -25.7, -0.3)
-    box(cell, "Metal1", -27.15, -10.68, -26.3, -10.22)
-    box(cell, "Metal1", -26.9, -30.5, -26.3, -10.22)
+    box(cell, "Metal1", -26.9, -30.5, -26.3, -5.5)
     box(cell, "Metal1", -26.9, -30.5, 0.0, -29.5)
 
     # tongue from the coupling cap's bottom plate up to the varactor bus

@@ -4,8 +4,8 @@ vt vtune 0 {vt}
 * branch alone: coupling caps, svaricap groups and bias as in the core
 xcv1 p v1 cap_cmim w=48u l=48u
 xcv2 n v2 cap_cmim w=48u l=48u
-xrv1 v1 0 0 rhigh w=0.5u l=25u b=11
-xrv2 v2 0 0 rhigh w=0.5u l=25u b=11
+xrv1 v1 0 0 rhigh w=1.5u l=2u b=0
+xrv2 v2 0 0 rhigh w=1.5u l=2u b=0
 xva v1 vtune v2 0 sg13_hv_svaricap l=0.3u w=9.74u Nx=10
 xvb v1 vtune v2 0 sg13_hv_svaricap l=0.3u w=9.74u Nx=10
 xvc v1 vtune v2 0 sg13_hv_svaricap l=0.3u w=9.74u Nx=10
