@@ -6,7 +6,7 @@ ren en0 en 500
 vho ho0 0 pwl(0 {vddd} 11n {vddd} 11.05n 0)
 rho ho0 hold 500
 vth thold 0 0
-xdut vdd vddd 0 en hold thold vref vbias vhold holdb vbn vbp bias
+xdut vdd vddd 0 en hold thold vref vbias vhold holdb vbn vbp enr bias
 * core gate network: 600 ff blocks to the tank at ac ground, 6 kohm rhigh to vbias,
 * pmos hold switches as drawn in the core
 xg1 g1 0 cap_cmim w=21u l=21u

@@ -11,7 +11,7 @@ ren en0 en 500
 vho ho0 0 pwl(0 {vddd} 10n {vddd} 10.05n 0)
 rho ho0 hold 500
 vth thold 0 0
-xbias vdd vddd 0 en hold thold vref vbias vhold holdb vbn vbp bias
+xbias vdd vddd 0 en hold thold vref vbias vhold holdb vbn vbp enr bias
 xl tankp tankn ct tank_inductor
 xdut tankp tankn vbias vhold holdb vtune 0 core
 * next stages: buffer with its divider load, detector

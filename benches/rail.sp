@@ -6,11 +6,11 @@ ven en0 0 {en*vddd}
 ren en0 en 500
 vho hold 0 0
 vth thold 0 0
-xbias vdd vddd 0 en hold thold vrb vbias vhold holdb vbn vbp bias
+xbias vdd vddd 0 en hold thold vrb vbias vhold holdb vbn vbp enr bias
 * loop injection between the reference and the rail's reference input; the error
 * amplifier is a symmetric pair, so vct / vrr = t / (1 + t) with the loop closed
 vinj vrr vrb dc 0 ac 1
-xdut vdd vddd 0 en vrr vbp vct rail
+xdut vdd vddd 0 enr vrr vbp vct rail
 * the pair as a resistor: at class b it draws 3.2 ma at 0.365 v, and its current
 * moves with vct about as a 110 ohm resistor would
 rload vct 0 1e9

@@ -1,9 +1,9 @@
-.subckt bias VDD VDDD VSS EN HOLD THOLD VREF VBIAS VHOLD HOLDB VBN VBP
-* hold logic on vddd, holdb = !(en & (hold | thold))
-xh1 HOLDB EN VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1
+.subckt bias VDD VDDD VSS EN HOLD THOLD VREF VBIAS VHOLD HOLDB VBN VBP ENR
+* hold logic on vddd, holdb = !(enr & (hold | thold))
+xh1 HOLDB ENR VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1
 xh2 HOLDB HOLD hx VDDD sg13_lv_pmos w=4u l=0.13u ng=2
 xh3 hx THOLD VDDD VDDD sg13_lv_pmos w=4u l=0.13u ng=2
-xh4 HOLDB EN hy VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xh4 HOLDB ENR hy VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xh5 hy HOLD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xh6 hy THOLD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
@@ -12,8 +12,8 @@ xe1 enb EN VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
 xe2 enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * reference, always on: 4 ua unit = (vsg_p - vgs_n) / rc
-* the unit runs about 25% low at ss_cold and high at ff_hot; vref, three units
-* into a like rppd, spreads 8%
+* the unit runs about 25% low at ss_cold and high at ff_hot; vref, one and a half
+* units into a like rppd, spreads 8%
 xr1 VSS VSS rb rb sg13_lv_pmos w=10u l=1u ng=1
 xr2 VBP rb rc VSS sg13_lv_nmos w=10u l=2u ng=1
 xr3 rc VSS VSS rppd w=0.5u l=89u b=0
@@ -27,36 +27,132 @@ xs3 su rk VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xs4 su rk VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xs5 VBP su VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
 
-* vref, 12 ua into rppd
-xm3 vr VBP VDDD VDDD sg13_lv_pmos w=6u l=1u ng=3
-xr4 vr VSS VSS rppd w=0.5u l=65.2u b=0
+* vref, 6 ua into rppd
+xm3 vr VBP VDDD VDDD sg13_lv_pmos w=3u l=1u ng=1
+xr4 vr VSS VSS rppd w=0.5u l=134.2u b=0
 
 * reference filter, 0.55 mohm and 4 pf: 70 khz; a larger resistor would turn the
 * rail pair's gate leakage into an offset
 xf1 vr VREF VSS rhigh w=0.5u l=92u b=1
 xf2 VREF VSS cap_cmim w=52u l=52u
-* bypassed in standby, and after power-up until pd crosses (2.5 us at ff_hot, over
-* 4 us at ss_cold), so that VREF is settled whenever en rises
+* bypassed in standby, and after power-up until pd crosses (about 3 us at ss_cold),
+* so that VREF is settled whenever en rises
 xf3 vr byp VREF VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xd1 VDDD pd VSS rhigh w=0.5u l=92u b=39
-xd2 pd VSS cap_cmim w=11.5u l=11.5u
-xd3 byp pd VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
-xd4 byp EN VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
-xd5 byp pd bx VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xd6 bx EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* vbias: four pair fingers at 14 ua/um, on with en; four halve the replica's
-* flicker noise, which the pair turns into frequency noise through its amplitude
-xm4 vbs vbf VDDD VDDD sg13_lv_pmos w=56u l=1u ng=28
-xw1 VBIAS enb vbs VDDD sg13_lv_pmos w=16u l=0.13u ng=8
-xb1 VBIAS VBIAS VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
-xo1 VBIAS enb VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-* the replica's source gate filtered, 8 khz, so the reference noise stays off vbias;
-* it settles about 0.1 ms after power-up, since a bypass would load vbp and slow the
-* reference's start-up
-xf4 VBP vbf VSS rhigh w=0.5u l=92u b=19
-xf5 vbf VDDD cap_cmim w=52u l=52u
-xc2 VBIAS VSS cap_cmim w=26u l=26u
+* power-up timers on vddd: pe enables the pair and the rail's feed-forward (about
+* 1.2 us at ss_cold), pd, later, ends the bypass of both filters
+xd1 VDDD pd VSS rhigh w=0.5u l=92u b=39
+xd2 pd VSS cap_cmim w=8u l=8u
+xd11 VDDD pe VSS rhigh w=0.5u l=92u b=19
+xd12 pe VSS cap_cmim w=5u l=5u
+* two inverters sharpen each slow crossing; the first is long and narrow, for
+* little current while the timer crosses
+xd7 pdn pd VDDD VDDD sg13_lv_pmos w=0.3u l=2u ng=1
+xd8 pdn pd VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
+xd9 pdq pdn VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd10 pdq pdn VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd13 pen pe VDDD VDDD sg13_lv_pmos w=0.3u l=2u ng=1
+xd14 pen pe VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
+xd15 peq pen VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd16 peq pen VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* byp = !(en & pd), the filters' bypass
+xd3 byp pdq VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd4 byp EN VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd5 byp pdq bx VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xd6 bx EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xd17 bypn byp VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
+xd18 bypn byp VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* ready: enr = en and pe, the gates' and the rail feed-forward's enable, so that
+* the pair draws nothing until vbias is ready
+xe3 enrb peq VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
+xe4 enrb EN VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
+xe5 enrb peq ex VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xe6 ex EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xe7 ENR enrb VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1
+xe8 ENR enrb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* vbias replica, pair fingers at 14 ua/um: one always on, so the filter is ready in
+* standby, four more with en for a stiff node under the released gates' charge
+* every source as the switched ones below, the always-on part behind switches held
+* on, so that all run at one drop and density
+xm4 va VBP VDDD VDDD sg13_lv_pmos w=8u l=1u ng=4
+xa1 raw VSS va VDDD sg13_lv_pmos w=4u l=0.13u ng=4
+xm10 raw VBP vc VDDD sg13_lv_pmos w=6u l=1u ng=3
+xa2 vc VSS VDDD VDDD sg13_lv_pmos w=12u l=0.13u ng=6
+xb1 d1 raw VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xb4 d4 raw VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
+* drain switches alike, so both parts run at one density and vds
+xk1 raw VDDD d1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xk2 raw EN d4 VSS sg13_lv_nmos w=8u l=0.13u ng=4
+* the switched sources: 4/7 switched at the drain, 3/7 at the source, so that
+* their gate charges at the enable edge cancel on vbp
+xm7 vbs VBP VDDD VDDD sg13_lv_pmos w=32u l=1u ng=16
+xw1 raw enb vbs VDDD sg13_lv_pmos w=16u l=0.13u ng=16
+xm8 raw VBP vd VDDD sg13_lv_pmos w=24u l=1u ng=12
+xw3 vd enb VDDD VDDD sg13_lv_pmos w=48u l=0.13u ng=24
+
+* filter at the common node, 160 kohm and 40 pf, 25 khz: at 1 mhz the resistor's
+* own noise, 1/(w^2 r c^2), is about 100 ohm's
+xf4 raw vf VSS rhigh w=0.5u l=49u b=0
+xf5 vf VSS cap_cmim w=163u l=163u
+* bypassed with vref, so it is settled whenever en rises
+xf6 raw bypn vf raw sg13_lv_pmos w=4u l=0.13u ng=2
+xf7 raw byp vf VSS sg13_lv_nmos w=4u l=0.13u ng=2
+
+* raw feed: s high while enr is low, the gates are held or the filter is bypassed,
+* falling 30 to 80 ns after all three end, so the hold current and the released
+* gates' charge go to the raw replica and never to the filter
+xr5 s ENR VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
+xr6 s HOLDB VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
+xr11 s bypn VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
+xr7 s sr VSS rhigh w=0.5u l=35u b=1
+xr8 sr ENR sx VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xr9 sx HOLDB sy VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xr12 sy bypn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xr10 s VSS cap_cmim w=14u l=14u
+xi1 sa s VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
+xi2 sa s VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xi3 sq sa VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1
+xi4 sq sa VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xi13 sb sq VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1
+xi14 sb sq VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xi19 sc sb VDDD VDDD sg13_lv_pmos w=4u l=0.13u ng=2
+xi20 sc sb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xi25 sd sc VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1
+xi26 sd sc VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* rg = enr and s and neither hold input: raw to the gates from release; during the
+* hold the port floats up with the held gates, so that raw never carries the hold
+* current; the hold inputs, not holdb, so that no glitch at the enable edge dumps raw
+xi5 rq HOLD rw VDDD sg13_lv_pmos w=2u l=0.13u ng=1
+xi6 rw THOLD VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1
+xi7 rq HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xi8 rq THOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xi9 rgb ENR VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
+xi10 rgb rq VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
+xi11 rgb sc VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
+xi12 rgb ENR rx VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xi15 rx rq ry VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xi16 ry sc VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xi17 rg rgb VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1
+xi18 rg rgb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* each pmos half's gate through a pass gate as slow as the inverter to its nmos
+* half, so that both halves switch at once and their charges cancel
+xi21 rgb VDDD rgd VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xi22 rgb VSS rgd VDDD sg13_lv_pmos w=4u l=0.13u ng=1
+xi23 sc VDDD scd VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xi24 sc VSS scd VDDD sg13_lv_pmos w=4u l=0.13u ng=1
+
+* port switches, transmission gates with their halves alike
+xp1 VBIAS rgd raw raw sg13_lv_pmos w=16u l=0.13u ng=8
+xp2 VBIAS rg raw VSS sg13_lv_nmos w=16u l=0.13u ng=8
+* the filter's: its 4ktr reaches the gates unfiltered
+xp3 VBIAS scd vf vf sg13_lv_pmos w=24u l=0.13u ng=12
+xp4 VBIAS sd vf VSS sg13_lv_nmos w=24u l=0.13u ng=12
+* gates to vss until enr: at vbias the pair would start
+xp5 VBIAS enrb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* 0.6 pf on the port takes the switches' edges and still floats up with the held gates
+xc2 VBIAS VSS cap_cmim w=20u l=20u
 
 * vhold: half finger at 28 ua/um, always on so that it is ready at the enable edge
 * the cmim gives the hold switches' charge, 1 pc for about 20 mv
@@ -66,8 +162,10 @@ xc3 VHOLD VSS cap_cmim w=129u l=129u
 xc4 VHOLD VSS cap_cmim w=129u l=129u
 
 * vbn, 20 ua in w=2u l=0.5u, on with en
-xm6 vns VBP VDDD VDDD sg13_lv_pmos w=10u l=1u ng=5
+xm6 vns VBP VDDD VDDD sg13_lv_pmos w=6u l=1u ng=3
 xw2 VBN enb vns VDDD sg13_lv_pmos w=2u l=0.13u ng=1
+xm9 VBN VBP vnt VDDD sg13_lv_pmos w=4u l=1u ng=2
+xw4 vnt enb VDDD VDDD sg13_lv_pmos w=8u l=0.13u ng=4
 xb3 VBN VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 xo2 VBN enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xc5 VBN VSS cap_cmim w=15u l=15u

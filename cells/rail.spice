@@ -24,11 +24,12 @@ xe2 enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * sink on the mirror input
 xs1 pg x VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
 
-* feed-forward with en: 44 ua, 2.2 ma through the pass device at tt; with the
-* unit 25% high at ff_hot this stays just under the class-b current there
-xw1 wn VBP VDDD VDDD sg13_lv_pmos w=2u l=1u ng=1
-xw2 wn wn VSS VSS sg13_lv_nmos w=2u l=1u ng=1
-xw3 fs wn VSS VSS sg13_lv_nmos w=22u l=1u ng=11
+* feed-forward with en: 28 ua, 1.4 ma through the pass device at tt, under the
+* pair's dc current at vbias, so vct holds even while the pair does not oscillate
+* 2 ua always on, mirrored 14 times
+xw1 wn VBP VDDD VDDD sg13_lv_pmos w=1u l=1u ng=1
+xw2 wn wn VSS VSS sg13_lv_nmos w=1u l=1u ng=1
+xw3 fs wn VSS VSS sg13_lv_nmos w=14u l=1u ng=7
 xw4 pg EN fs VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * mirror 1:50 on vdd

@@ -11,7 +11,7 @@ vtu vtune 0 dc @VTUNE@ ac 0
 vct vct0 0 dc @VCT@ ac 0
 * source impedance as in the transient
 rct vct0 ct 0.5
-xbias vdd vddd 0 en hold thold vref vbias vhold holdb vbn vbp bias
+xbias vdd vddd 0 en hold thold vref vbias vhold holdb vbn vbp enr bias
 * gate bias sweep as an offset on the bias block's own output
 voff gb vbias dc 0
 vr1 v1ref 0 0

@@ -6,8 +6,8 @@ vddd vddd 0 {vddd}
 ven en 0 {vddd}
 vho hold 0 0
 vth thold 0 0
-xbias vdd vddd 0 en hold thold vref vbias vhold holdb vbn vbp bias
-xrail vdd vddd 0 en vref vbp vct rail
+xbias vdd vddd 0 en hold thold vref vbias vhold holdb vbn vbp enr bias
+xrail vdd vddd 0 enr vref vbp vct rail
 * the pair as a resistor, its class-b current at vct, as in the rail bench
 rload vct 0 114
 * next stage of vbias and vbn

@@ -12,7 +12,7 @@ ren en0 en 500
 vho ho0 0 pwl(0 {vddd} @RELEASE@ {vddd} @RELEASE_END@ 0)
 rho ho0 hold 500
 vth thold 0 0
-xbias vdd vddd 0 en hold thold vref vbias vhold holdb vbn vbp bias
+xbias vdd vddd 0 en hold thold vref vbias vhold holdb vbn vbp enr bias
 * vbias pulse, in series with the bias block's output
 vstep gb vbias @BIAS_WAVE@
 xl tankp tankn ct tank_inductor
