@@ -30,8 +30,9 @@ RHIGH_PROBE = 1e-6
 NOISE = ["frequency", "onoise_spectrum"]
 # how the model's decks wire the bias and rail blocks, port by port: the one place to follow their port lists
 BIAS_WIRING = {"VDD": "vdd", "VDDD": "vddd", "VSS": "0", "EN": "en", "HOLD": "hold", "THOLD": "thold", "VREF": "vref",
-               "VBIAS": "vbias", "VHOLD": "vhold", "HOLDB": "holdb", "VBN": "vbn", "VBP": "vbp"}
-RAIL_WIRING = {"VDD": "vdd", "VDDD": "vddd", "VSS": "0", "EN": "en", "VREF": "vref", "VBP": "vbp", "VCT": "vct"}
+               "VBIAS": "vbias", "VHOLD": "vhold", "HOLDB": "holdb", "VBN": "vbn", "VBP": "vbp",
+               "ENR": "enr"}
+RAIL_WIRING = {"VDD": "vdd", "VDDD": "vddd", "VSS": "0", "EN": "enr", "VREF": "vref", "VBP": "vbp", "VCT": "vct"}
 
 
 def say(text):
