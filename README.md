@@ -41,7 +41,7 @@ Every analog block is transistors; the core is drawn (layout/core.py), and the w
 
 The sequencer (rtl/sequencer.sv, ports test_clk, test_en, cmp, thold, sel, pass_lo, pass_hi, done) is placed beside the analog top cell and gives the macro its pins TEST_EN, PASS_LO, PASS_HI and DONE (doc/datasheet.rst).
 
-Ports beside the architecture's lists: the bias block has VDDD (its reference and replicas run from VDDD so that VBIAS does not follow VDD) and VBP, the reference's PMOS mirror gate, which the rail takes as its bias so that its feed-forward follows the reference; the detector has VDDD for its gate level.
+Ports beside the architecture's lists: the bias block has VDDD (its reference and replicas run from VDDD so that VBIAS does not follow VDD) and VBP, the reference's PMOS mirror gate, which the rail takes as its bias so that its feed-forward follows the reference, and ENR, EN once the power-up timer has run, which the rail takes as its EN so that its feed-forward waits for VBIAS; the detector has VDDD for its gate level.
 
 ## Results
 
