@@ -1,9 +1,10 @@
 frequency against vct and the gates' bias level, core with its real loads at mid tune
-* a +30 mv step on vct, then in a second run a +10 mv step between the bias block's vbias
+* a +30 mv step on vct, then in a third run a +10 mv step between the bias block's vbias
 * and the core's, each 40 ns after en; frequency from rising zero crossings of the tank,
 * 90 cycles before the step, 10 to 20 ns after it (fast) and 50 to 60 ns after it (settled)
+* each against a first run with no step, so that what still settles after the release drops out
 .param vct=0.375
-.param dvct=0.03 dgate=0
+.param dvct=0 dgate=0
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 vct vct0 0 pwl(0 {vct} 40n {vct} 40.05n {vct + dvct})
@@ -32,8 +33,12 @@ ikick tankn tankp pwl(0 0 1p 50.7u 10p 50.7u 11p 0)
 .control
 set num_threads=1
 save v(tankp) v(tankn)
-* run 1: vct; run 2: the gates' level
-foreach run 1 2
+* run 0: no step; run 1: vct; run 2: the gates' level
+foreach run 0 1 2
+  if $run eq 1
+    alterparam dvct=0.03
+    reset
+  end
   if $run eq 2
     alterparam dvct=0
     alterparam dgate=0.01
@@ -63,23 +68,42 @@ foreach run 1 2
     echo "sensitivity: 90 cycles do not fit a window in run $run"
     quit 1
   end
+  * the runs share everything before the step, so f0 is the same in each and the moves
+  * from it carry over between runs in a few digits
   let f0 = 90 / (t0b - t0a)
-  let f1 = 90 / (t1b - t1a)
-  let f2 = 90 / (t2b - t2a)
-  meas tran ap max v(tankp) from=30.5n to=40n
-  meas tran am min v(tankp) from=30.5n to=40n
-  let amp_v = (ap - am) / 2
-  if $run eq 1
-    let vct_f0_ghz = f0 * 1e-9
-    let vct_fast_mhz_v = (f1 - f0) / 0.03 * 1e-6
-    let vct_settled_mhz_v = (f2 - f0) / 0.03 * 1e-6
-    echo "freq_ghz = $&vct_f0_ghz"
+  let move1 = 90 / (t1b - t1a) - f0
+  let move2 = 90 / (t2b - t2a) - f0
+  if $run eq 0
+    meas tran ap max v(tankp) from=30.5n to=40n
+    meas tran am min v(tankp) from=30.5n to=40n
+    let amp_v = (ap - am) / 2
+    let freq_ghz = f0 * 1e-9
+    let drift_fast_mhz = move1 * 1e-6
+    let drift_settled_mhz = move2 * 1e-6
+    echo "freq_ghz = $&freq_ghz"
     echo "amp_v = $&amp_v"
+    echo "drift_fast_mhz = $&drift_fast_mhz"
+    echo "drift_settled_mhz = $&drift_settled_mhz"
+    set drift1 = "$&move1"
+    set drift2 = "$&move2"
+    set f0_run0 = "$&f0"
+  else
+    * the shared start is checked, not assumed
+    let start_gap = abs(f0 - ($f0_run0)) / f0
+    if start_gap gt 1e-5
+      echo "sensitivity: run $run starts at another frequency than run 0"
+      quit 1
+    end
+  end
+  if $run eq 1
+    let vct_fast_mhz_v = (move1 - ($drift1)) / 0.03 * 1e-6
+    let vct_settled_mhz_v = (move2 - ($drift2)) / 0.03 * 1e-6
     echo "vct_fast_mhz_v = $&vct_fast_mhz_v"
     echo "vct_settled_mhz_v = $&vct_settled_mhz_v"
-  else
-    let gate_fast_mhz_v = (f1 - f0) / 0.01 * 1e-6
-    let gate_settled_mhz_v = (f2 - f0) / 0.01 * 1e-6
+  end
+  if $run eq 2
+    let gate_fast_mhz_v = (move1 - ($drift1)) / 0.01 * 1e-6
+    let gate_settled_mhz_v = (move2 - ($drift2)) / 0.01 * 1e-6
     echo "gate_fast_mhz_v = $&gate_fast_mhz_v"
     echo "gate_settled_mhz_v = $&gate_settled_mhz_v"
   end
