@@ -27,9 +27,10 @@ xs3 su rk VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xs4 su rk VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xs5 VBP su VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
 
-* vref, 6 ua into rppd
+* vref, 6 ua into rppd, about 0.41 v: 6% above revision 2, for the class-b
+* amplitude at ff_hot that the varactor-node and gate resistors' loss takes
 xm3 vr VBP VDDD VDDD sg13_lv_pmos w=3u l=1u ng=1
-xr4 vr VSS VSS rppd w=0.5u l=134.2u b=0
+xr4 vr VSS VSS rppd w=0.5u l=142.5u b=0
 
 * reference filter, 0.55 mohm and 4 pf: 70 khz; a larger resistor would turn the
 * rail pair's gate leakage into an offset
