@@ -2,7 +2,8 @@ Design review table
 ===================
 
 Findings of the plan review ("saddle_tank design review of the plan"), of the
-second review and of the review of revision 2 (the regulated centre tap), with
+second review, of the review of revision 2 (the regulated centre tap) and of
+the review of the built revision 2 and of revision 3, with
 the case that fails, the fix taken and the test or run that covers it. "Built" means the test exists and runs in CI.
 
 Plan review
@@ -182,3 +183,79 @@ Review of revision 2
        l = 0.3 um, 0.9 Mohm varactor bias, lean buffer
      - power row at tt, amplitude rows (built); phase_noise row (built, unmet:
        signoff/pending, Design notes "Phase noise")
+
+Review of the built revision 2 and of revision 3
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 30 24
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - DR16
+     - serious
+     - the varactor gates on 0.9 Mohm behind 3.5 pF (45 kHz corner) follow the
+       tank's common mode at 1 MHz, so VCT moves the frequency by about
+       -1.05 GHz/V there, not by its DC figure
+     - varactor nodes on about 2 kohm of rhigh a side, corner near 20 MHz
+       (cells/core.spice, drawn)
+     - sensitivity bench, vct_sensitivity row at every corner (built); model
+       bench, pn_vct and the VCT sensitivity at 1 MHz at every corner (built)
+   * - DR17
+     - serious
+     - the pair's gate capacitance near threshold acts as a varactor (about
+       -1 GHz/V on the gates' DC level); the 6 kohm gate resistors and the
+       unfiltered replica set the gate node's noise
+     - VBIAS filtered at its common node (cells/bias.spice), gate resistors
+       about 3 kohm a side (cells/core.spice)
+     - bias_noise bench, vbias_noise row (built); sensitivity bench, gate
+       figures printed (built); model bench, pn_vbias and pn_gate_r at every
+       corner (built); vbias_filter_bypass fault (built)
+   * - DR18
+     - serious
+     - the replica's 8 kHz filter settles about 0.1 ms after power-up, untimed
+     - 8 kHz filter removed; the VBIAS and VREF filters bypassed from the
+       power-up timer
+     - powerup bench, powerup row at every corner, EN low and high (built);
+       datasheet wait from it
+   * - DR19
+     - serious
+     - the startup bench loads VCT with a switched resistor and judges it
+       against its own average; with the real pair and VBIAS not ready, VCT
+       sits at VDD
+     - the rail's feed-forward and the pair's gates enabled by ENR, EN once
+       the power-up timer has run, so VBIAS is ready first
+     - startup bench with the core at DC on the real VBIAS, VCT judged
+       against VREF, EN low and high at every corner (built)
+   * - DR20
+     - serious
+     - gates at a ready VBIAS in standby would start the pair (loop gain 1.2)
+     - the port switch pulls the gates to VSS until ENR; one replica finger
+       always on keeps the filter ready
+     - standby bench, standby_amplitude row at every corner (built);
+       standby_power row (built)
+   * - DR21
+     - serious
+     - the hold current and the released gates' charge would lift the VBIAS
+       filter by 10 to 20 mV for microseconds
+     - the gates float with the hold, then take the raw replica for 30 to
+       80 ns after release, then the filter
+     - bias_hold bench, bias_hold row at every corner (built); power row (built)
+   * - DR22
+     - serious
+     - a band selector with default code 1 shrinks the varactor's share, so
+       tune_bottom fails
+     - code 0 (bank off) the default and the highest band (plan)
+     - not built: the band selector is not yet drawn or simulated
+       (signoff/pending, band_selector)
+   * - DR23
+     - serious
+     - the phase-noise budget counted per-side sources once
+     - each per-side source counted on both sides with its side's share of K,
+       resistor noise at the corner's R and T
+     - model bench, each term at every corner, the rhigh noise checked against
+       4kTR at each geometry (built)
