@@ -108,20 +108,22 @@ def phase_noise_table(path):
     return dict(zip(names, data.T))
 
 
+TERMS = (("leeson", ":"), ("vct", "--"), ("vbias", "-."), ("gate_r", "--"), ("varactor_r", "-."), ("flicker", ":"))
+
+
 def phase_noise_plot(spec):
-    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
-    for corner, color in zip(CORNERS, COLORS):
+    fig, axes = plt.subplots(1, 3, figsize=(9, 3.4), dpi=100, sharey=True)
+    for ax, corner, color in zip(axes, CORNERS, COLORS):
         table = phase_noise_table(os.path.join(spec, "model", corner, "phase_noise.txt"))
-        ax.semilogx(table["offset_hz"], table["total"], color=color, label=f"total, {corner}")
-    table = phase_noise_table(os.path.join(spec, "model", "tt", "phase_noise.txt"))
-    for term, style in (("vct", "--"), ("vbias", "-."), ("leeson", ":")):
-        ax.semilogx(table["offset_hz"], table[term], style, color="0.4", lw=0.8, label=f"{term} term, tt")
-    ax.plot([1e6], [-98], "kv", ms=5, label="limit at 1 MHz")
-    ax.set_xlabel("offset (Hz)")
-    ax.set_ylabel("dBc/Hz")
-    ax.set_title("phase noise, model estimate on .noise", fontsize=9)
-    ax.legend(fontsize=6, ncol=2)
-    ax.grid(True, which="both", lw=0.3)
+        ax.semilogx(table["offset_hz"], table["total"], color=color, label="total")
+        for k, (term, style) in enumerate(TERMS):
+            ax.semilogx(table["offset_hz"], table[term], style, color=f"C{k + 3}", lw=0.8, label=term)
+        ax.plot([1e6], [-98], "kv", ms=5, label="limit at 1 MHz")
+        ax.set_xlabel("offset (Hz)")
+        ax.set_title(corner, fontsize=9)
+        ax.grid(True, which="both", lw=0.3)
+    axes[0].set_ylabel("dBc/Hz, model estimate on .noise")
+    axes[0].legend(fontsize=6)
     footer(fig, "the model bench at tt, ss_cold and ff_hot")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(os.path.join(OUT, "phase_noise.png"))
