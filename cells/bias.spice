@@ -152,8 +152,9 @@ xp3 VBIAS scd vf vf sg13_lv_pmos w=24u l=0.13u ng=12
 xp4 VBIAS sd vf VSS sg13_lv_nmos w=24u l=0.13u ng=12
 * gates to vss until enr: at vbias the pair would start
 xp5 VBIAS enrb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-* 0.6 pf on the port takes the switches' edges and still floats up with the held gates
-xc2 VBIAS VSS cap_cmim w=20u l=20u
+* 0.3 pf on the port takes the switches' edges; the held gates charge it through
+* their 3 k resistors, so more would slow the hold
+xc2 VBIAS VSS cap_cmim w=14u l=14u
 
 * vhold: half finger at 28 ua/um, always on so that it is ready at the enable edge
 * the cmim gives the hold switches' charge, 1 pc for about 20 mv
