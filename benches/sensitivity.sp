@@ -15,7 +15,7 @@ ren en0 en 500
 vho ho0 0 pwl(0 {vddd} 10n {vddd} 10.05n 0)
 rho ho0 hold 500
 vth thold 0 0
-xbias vdd vddd 0 en hold thold vref vbb vhold holdb vbn vbp bias
+xbias vdd vddd 0 en hold thold vref vbb vhold holdb vbn vbp enr bias
 * offset on the gates' bias level
 vgo vbias vbb pwl(0 0 40n 0 40.05n {dgate})
 xl tankp tankn ct tank_inductor
