@@ -9,9 +9,10 @@ xa1 x VCT vt vt sg13_lv_pmos w=40u l=0.5u ng=8
 xa2 nb VREF vt vt sg13_lv_pmos w=40u l=0.5u ng=8
 xa3 x nb VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 xa4 nb nb VSS VSS sg13_lv_nmos w=4u l=2u ng=2
-* integrator with a zero near 18 mhz: vct back at vref within 20 ns of a load step
+* integrator with a zero near 27 mhz: its slow tail, which follows a load or vdd
+* step, decays in about 6 ns; a faster zero leaves under 45 deg at ss_cold
 xz1 x xz VSS rhigh w=0.5u l=3.3u b=0
-xz2 xz VSS cap_cmim w=24.6u l=24.6u
+xz2 xz VSS cap_cmim w=20u l=20u
 * in standby the zero moves to 0.8 mhz: the loop there, with its low vct and
 * mirror poles, needs it; with en high the cap is parked at vss, so no node floats
 xz3 xz enb xy VSS sg13_lv_nmos w=2u l=0.13u ng=1
