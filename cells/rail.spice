@@ -9,8 +9,8 @@ xa1 x VCT vt vt sg13_lv_pmos w=40u l=0.5u ng=8
 xa2 nb VREF vt vt sg13_lv_pmos w=40u l=0.5u ng=8
 xa3 x nb VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 xa4 nb nb VSS VSS sg13_lv_nmos w=4u l=2u ng=2
-* integrator with a zero near 27 mhz: its slow tail, which follows a load or vdd
-* step, decays in about 6 ns; a faster zero leaves under 45 deg at ss_cold
+* integrator with a zero near 27 mhz, as fast as the margin at ff_hot allows: the
+* slow tail after a load or vdd step decays in about 6 ns
 xz1 x xz VSS rhigh w=0.5u l=3.3u b=0
 xz2 xz VSS cap_cmim w=20u l=20u
 * in standby the zero moves to 0.8 mhz: the loop there, with its low vct and
