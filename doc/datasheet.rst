@@ -4,7 +4,7 @@ saddle_tank datasheet
 saddle_tank is a 10 GHz class-B cross-coupled LC VCO hard macro on IHP SG13G2,
 the local oscillator of an X-band transceiver. A tail-less NMOS cross-coupled
 pair drives a 0.5 nH differential inductor whose centre tap sits on a regulated
-rail (VCT, about 0.38 V), so the class-B amplitude is set by VCT and a replica
+rail (VCT, about 0.41 V), so the class-B amplitude is set by VCT and a replica
 bias and VDD reaches the tank only through the rail. The pair starts with its
 gates held at a replica hold level and is then released to a replica bias near
 threshold. Tuning is by accumulation-MOS varactors AC-coupled to the tank and
@@ -112,25 +112,30 @@ Operating conditions
 Normal operation
 ----------------
 
-In standby (EN low) the reference and the rail run, so VCT is settled and the
-tank rests at VCT with the pair off. EN rises with HOLD high: the hold switches
-take both gates to VHOLD and the pair grows from its own disturbance. HOLD falls
-10 ns later and the gates fall to VBIAS through their gate RC; the amplitude
-settles to its class-B value within 30 ns of EN. HOLD must not stay high for
-more than 1 us, because the hold swing is larger than the class-B swing.
+In standby (EN low) the reference, the rail and one VBIAS replica finger with
+its filter run, so VCT and VBIAS are settled; the pair's gates are held at VSS,
+so the tank rests at VCT and does not start (the pair's loop gain at VBIAS is
+1.2). EN rises with HOLD high: the hold switches take both gates to VHOLD and
+the pair grows from its own disturbance. HOLD falls 10 ns later and the gates
+fall to VBIAS through their gate RC, fed from the unfiltered replica for a few
+tens of ns and then from the filter; the amplitude settles to its class-B value
+within 30 ns of EN. HOLD must not stay high for more than 1 us, because the hold
+swing is larger than the class-B swing.
 
-After power-up the reference and VCT settle within 2 us, but the filter on the
-VBIAS replica's current source settles over about 0.1 ms (20 us time
-constant), so EN should rise no earlier than 0.1 ms after the supplies; earlier
-starts were not characterised.
+After the supplies ramp from 0 in 1 us, every bias (VREF, VCT, VBIAS and its
+filter, VHOLD, VBN) is within 1% of its final value within 3.4 us at
+every corner, with EN low or high (powerup bench, CI run of a0e9517). EN may rise
+4 us after the supplies; if EN is already high, the macro waits for its
+own power-up timer before it enables the pair and the rail's feed-forward.
 
 Electrical characteristics
 --------------------------
 
-Figures from the CI run of cc6294e (``signoff run signoff/saddle_tank.toml``).
+Figures from the CI run of a0e9517 (``signoff run signoff/saddle_tank.toml``).
 "Extracted" means the whole circuit with the drawn core's own extracted netlist
 and the other blocks as schematic; "schematic" means the block's schematic
-alone or in its bench; "model" means the open-loop model, an estimate.
+alone or in its bench (a bench of the bias or rail with the core uses the
+extracted core); "model" means the open-loop model, an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -143,70 +148,88 @@ alone or in its bench; "model" means the open-loop model, an estimate.
      - source
    * - LO swing at 30 fF, differential peak (V)
      - >= 0.3
-     - 0.466
-     - 0.376
-     - 0.493
+     - 0.470
+     - 0.398
+     - 0.477
      - extracted
    * - settling from EN, within 10% (ns)
      - <= 30
-     - 21.8
-     - 18.8
-     - 10.3
+     - 16.2
+     - 17.6
+     - 28.2
      - extracted
    * - class-B amplitude over tune and supply, single-ended peak (V)
      - 0.25 to 0.40
-     - 0.277 to 0.317
-     - 0.258 to 0.298
-     - 0.275 to 0.317
+     - 0.277 to 0.326
+     - 0.282 to 0.324
+     - 0.254 to 0.305
      - extracted
    * - tune range at both supply ends (GHz)
      - covers 9.8 to 10.2
-     - 9.556 to 10.367
-     - 9.511 to 10.326
-     - 9.626 to 10.426
+     - 9.596 to 10.423
+     - 9.541 to 10.361
+     - 9.660 to 10.491
      - extracted
    * - pushing, 0.85 to 0.95 V (MHz/V)
      - <= 150
-     - 64.6
-     - 32.0
-     - 76.7
-     - extracted
+     - 127.4
+     - 192.4
+     - 28.7
+     - extracted; unmet at ss_cold
    * - total power, normal operation (mW)
      - <= 4 at tt
-     - 3.75
-     - 3.15
-     - 4.23
+     - 3.89
+     - 3.42
+     - 4.30
      - extracted
    * - standby power, EN low (mW)
      - <= 0.15 at tt (plan)
-     - 0.121
+     - 0.149
      -
      -
      - schematic
+   * - standby: tank amplitude 30 to 40 ns after a 1 mV kick, EN low (mV)
+     - < 1
+     - 0.000
+     - 0.000
+     - 0.000
+     - extracted
    * - phase noise at 1 MHz (dBc/Hz)
      - <= -98
-     - -91.2
-     - -91.4
-     - -90.4
-     - model, estimate; unmet
+     - -102.4
+     - -101.6
+     - -102.4
+     - model, estimate
    * - loaded Q
      -
-     - 7.27
-     - 7.48
-     - 7.21
+     - 6.91
+     - 7.06
+     - 6.80
      - model
    * - start-up margin at the hold level (dB)
      -
+     - 5.2
      - 5.4
-     - 5.5
-     - 5.0
+     - 4.7
      - model
    * - model amplitude against the transient (%)
      - <= 10
-     - 1.0
-     - 0.6
-     - 0.7
+     - 5.3
+     - 5.1
+     - 4.7
      - model
+   * - VCT to frequency, 50 to 60 ns after a 30 mV step (MHz/V)
+     - within 100
+     - 56
+     - 24
+     - 79
+     - extracted
+   * - VBIAS noise at 1 MHz at the core's port (nV/rtHz)
+     - <= 4.5
+     - 2.40
+     - 3.85
+     - 2.68
+     - schematic
    * - detector tracking, worst of 10 samples (%)
      - <= 15
      - 7.7
@@ -215,15 +238,27 @@ alone or in its bench; "model" means the open-loop model, an estimate.
      - schematic
    * - VCT start-up from the supply ramp, EN low / high (ns)
      - <= 2000
-     - 1037 / 991
-     - 1378 / 1199
-     - 861 / 883
+     - 1458 / 1483
+     - 1803 / 1782
+     - 1165 / 1276
      - schematic
+   * - every bias within 1% after the supply ramp, EN low / high (us)
+     - <= 10
+     - 2.20 / 2.20
+     - 2.83 / 3.04
+     - 1.84 / 3.40
+     - schematic
+   * - VBIAS from 20 ns after a 10 ns hold's release (mV)
+     - <= 1
+     - 0.60
+     - 1.22
+     - 0.67
+     - schematic; unmet at ss_cold
    * - rail phase margin, worst of three loads (deg)
      - >= 45
-     - 57.4
-     - 53.8
-     - 59.4
+     - 49.8
+     - 45.8
+     - 45.0
      - schematic
    * - test mode, wrong or missing bits
      - 0
@@ -233,13 +268,14 @@ alone or in its bench; "model" means the open-loop model, an estimate.
      - extracted
    * - frequency at mid tune (GHz)
      -
-     - 10.03
-     - 9.99
-     - 10.09
+     - 10.07
+     - 10.02
+     - 10.12
      - extracted
 
-The power at ff_hot (4.23 mW) is above 4 mW; the specification states power at
-typical only. The sequencer's slack is 1.93 ns (setup, slow corner) and 0.12 ns
+The power at ff_hot (4.30 mW) is above 4 mW; the specification states power at
+typical only. Limits marked "plan" or without a specification row are the
+project's own. The sequencer's slack is 1.93 ns (setup, slow corner) and 0.12 ns
 (hold, fast corner) with a 5% derate, routed with no violation.
 
 Curves
@@ -257,7 +293,10 @@ Curves
 
 .. figure:: phase_noise.png
 
-   Phase-noise estimate against offset at the three corners (model bench).
+   Phase-noise estimate against offset at the three corners with each term:
+   Leeson's of the tank and pair, VCT, VBIAS, the gate resistors and the
+   varactor-node resistors on both sides, and the pair's flicker noise (model
+   bench, CI run of a0e9517).
 
 .. figure:: detector.png
 
@@ -339,14 +378,14 @@ Open rows
 
 signoff/pending lists what is open, with its figure:
 
-- Phase noise at 1 MHz misses -98 dBc/Hz by 7 to 8 dB at every corner (model
-  estimate). VCT and VBIAS noise reach the frequency at about 1 GHz/V at
-  1 MHz; three recorded attempts are in the Design notes.
+- Pushing is 192 MHz/V at ss_cold against 150: the tuning bench reads the
+  frequency while VCT still recovers from the enable load step and the supply
+  step, which the quieter varactor nodes now follow.
+- VBIAS is 1.2 mV from its final value 20 ns after a hold's release at ss_cold
+  against the own row's 1 mV.
 - The detector misses 15% at ff, 85 C, VDD 0.85 V and VDDD 1.32 V (15.7%), a
   crossing of the specification's ranges.
 - The core configuration's extraction rows stand as tool rows: signoff's
   extraction refuses the project's own extracted netlist, which the
   whole-circuit benches simulate instead.
-- The circuit fault aimed at the model cannot be judged while phase noise is
-  unmet.
 - The switched-capacitor band selector is not built.

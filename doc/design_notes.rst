@@ -9,7 +9,8 @@ first sections are those of the first cut (centre tap on VDD), run on
 2026-12-24 on that cut's cells; the sections from "Operating point" on are
 those of revision 2 (centre tap on the regulated rail VCT), run on 2026-12-25,
 and from the drawn core on the whole-circuit benches simulate the core's own
-extracted netlist.
+extracted netlist; "Revision 3" (phase noise closed in the tank and the bias)
+was run on 2026-12-25 on its own cells.
 
 Amplitude against bias and supply (DR3)
 ---------------------------------------
@@ -237,6 +238,18 @@ With the model, the sequencer's bench and flow and the test mode added (.ci/run
 on a clean clone of 8dc14cf with an empty HOME, 8 cores, 2026-12-25), the whole
 CI run took 20 min 45 s and 132 CPU minutes; signoff's whole-circuit spec
 checks took 915 s and its fault runs 276 s.
+
+Revision 3 adds the sensitivity bench (three 100 ns transients of the core with
+its loads, about 295 CPU s a corner: sim sensitivity tt, alone on the machine),
+the powerup, standby, bias_hold and bias_noise benches (each under a minute a
+corner; standby is a 40 ns whole-circuit transient) and the VBIAS filter bypass
+fault (three model runs). The CI run of a0e9517 (.ci/run on a clean clone
+with an empty HOME, 8 cores) took 35 min 8 s and 210 CPU minutes, over the
+200 CPU minute limit: signoff's spec checks took 1637 s and its fault runs
+435 s, two of the four faults being three model runs each. The reference filter
+fault was then retired (README, planted faults), and the CI run of b013d26
+took 33 min 49 s and 195 CPU minutes, just under the limit and over the plan's
+30 minute aim; a machine of 2 cores would take about 98 minutes of the 120.
 
 Simulator notes
 ---------------
@@ -544,6 +557,367 @@ release amplitude; the release ratio of the plan has no finite value. At
 ss_cold the idle pair at VBIAS grows by itself (an e-folding time of 1.5 ns in
 the test-mode bench).
 
+Revision 3: phase noise in the tank and the bias
+------------------------------------------------
+
+Terms before the change
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench now prints each term as its own figure (pn_leeson, pn_vct,
+pn_vbias, pn_gate_r, pn_varactor_r, pn_flicker and the rest, pn_other). Each
+device's paths to the frequency add in amplitude and different devices add in
+power; per-side sources (each gate's and each varactor node's resistors, each
+pair device) take their own side's share of K and both sides are counted;
+VCT and VBIAS take the full K. The model also checks ngspice's rhigh noise
+against 4kTR at each of the core's resistor geometries and corners (within
+0.02%). Revision 2's cells, before any change (runs: sim model at each corner
+on the model's commit 61cb37d; estimates):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - total, dBc/Hz
+     - -94.1
+     - -94.7
+     - -93.0
+   * - Leeson
+     - -106.3
+     - -106.9
+     - -105.3
+   * - VCT
+     - -96.2
+     - -97.4
+     - -94.5
+   * - VBIAS
+     - -101.3
+     - -101.0
+     - -101.5
+   * - gate resistors, both sides
+     - -104.8
+     - -103.4
+     - -106.6
+   * - varactor-node resistors, both sides
+     - -110.3
+     - -113.3
+     - -107.0
+   * - pair flicker, both sides
+     - -114.5
+     - -114.3
+     - -114.7
+   * - K varactor voltage / gates' DC, MHz/V
+     - 1221 / -1060
+     - 1201 / -1158
+     - 1222 / -962
+   * - K centre tap, DC / at 1 MHz, MHz/V
+     - 13 / 1021
+     - -12 / 1050
+     - 36 / 977
+   * - VCT / VBIAS at the gates / one gate resistor, nV/rtHz
+     - 21.4 / 11.3 / 10.6
+     - 18.2 / 10.6 / 11.4
+     - 27.3 / 12.0 / 9.5
+
+These totals are 2 to 3 dB better than the -91.2 / -91.4 / -90.4 dBc/Hz of
+revision 2's CI run, with the same cells: that model added the whole VCT and
+VBIAS terms in amplitude, as if one source fed both. Most of VCT's noise is the
+rail's own (18.1 of 21.4 nV/rtHz at tt), and the devices that reach both VCT
+and VBIAS change the total by 0.03 dB.
+
+Core: varactor nodes and gate resistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The varactor nodes sit on rhigh w = 1.5 um, l = 2 um to VSS (2.02 / 2.78 /
+1.35 kohm at tt / ss_cold / ff_hot) and the gates on rhigh w = 1 um,
+l = 2 um to VBIAS (3.12 / 4.29 / 2.08 kohm). The node's corner is 19.7 / 13.2 /
+32.2 MHz, so VCT reaches the varactor voltage at 1 MHz with a ratio of 0.044 /
+0.066 / 0.026, and VTUNE reaches it with at least 0.85 up to 10 GHz (runs:
+char varactor_node.sp, at ss_cold and ff_hot by hand with that corner's
+models). 3 kohm at the nodes put the corner at
+8.6 MHz at ss_cold, under ten times the offset, and was not kept. At rest the
+tank's differential resistance at mid tune fell from 360 to 334 ohm (7.3% more
+loss; char varactor.sp at tt), against the plan's 4%: the gates' 3 kohm take
+about 2% and a node corner of 10 MHz at ss_cold needs 2.5 kohm or less, which
+takes at least 3.3%. The loss cost about 5% of class-B amplitude at tt and 10%
+at ff_hot, where rhigh is lowest; VREF was raised 6% (0.41 V) to hold the
+amplitude rows, which puts power at tt near 3.9 mW. The pair, gate blocks and
+varactor groups are unchanged; mid tune rose 46 MHz and the tune range keeps
+its 1% spare. The core was redrawn for the new resistors: DRC clean, LVS
+matched, 108.4 by 92.8 um, the layout fault still caught.
+
+Bias: VBIAS filter, port switches and power-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+VBIAS comes from a replica of pair fingers at 14 uA/um: one finger always on,
+so that the filter is ready in standby, and four with EN, their sources 4/7
+switched at the drain and 3/7 at the source so that their gate charges at the
+enable edge cancel on VBP. The filter sits at the replica's common node,
+160 kohm of rhigh and 40 pF (25 kHz); the old 8 kHz filter on the replica's
+source gate is gone. The port to the core has four states: VSS until ENR (DR20:
+at VBIAS the pair would start), floating with the held gates during a hold (so
+that the hold current loads nothing), the raw replica from release for 28 / 48 /
+77 ns at ff_hot / tt / ss_cold (DR21: the released gates' charge goes to the
+replica, not the filter), then the filter. Two power-up timers on VDDD: ENR
+(EN once the first timer has run, about 1.2 us at ss_cold) enables the gates,
+the hold logic and the rail's feed-forward, so that VBIAS is ready before the
+pair draws current (DR19); the second, later, ends the bypass of the VREF and
+VBIAS filters (DR18). The rail's feed-forward fell from 2.2 to 1.4 mA at tt, under
+the pair's DC current at VBIAS (1.8 / 1.95 / 2.2 mA at ss_cold / tt / ff_hot),
+so that VCT holds while the pair sits at DC without oscillating; at 2.2 mA VCT
+parked at 0.55 V in that state at ff_hot.
+
+Standby, line by line at tt (scratch run of the startup bench's EN-low case):
+
+.. list-table::
+   :header-rows: 1
+
+   * - always on
+     - current
+     - supply
+   * - reference diode and mirror, start-up copy
+     - 8.5 uA
+     - VDDD
+   * - VREF
+     - 5.7 uA
+     - VDDD
+   * - VHOLD replica
+     - 26.9 uA
+     - VDDD
+   * - VBIAS always-on finger (new)
+     - 26.7 uA
+     - VDDD
+   * - rail error amplifier tail, feed-forward reference
+     - 21.1 uA
+     - VDDD
+   * - rail bleed and mirror
+     - 44.2 uA
+     - VDD
+   * - total
+     - 0.146 mW
+     -
+
+The new finger's 32 uW was found by halving VREF's current (12 to 6 uA, rppd
+lengthened) and the rail feed-forward's reference (4 to 2 uA). VREF's later 6%
+rise lifts the rail bleed with VCT: 0.149 mW in the CI run of a0e9517, against
+the row's 0.15.
+
+VBIAS after a hold (bias_hold bench, its own row at most 1 mV from 20 ns after
+release): 0.60 / 1.22 / 0.67 mV at tt / ss_cold / ff_hot (signoff sim
+bias_hold on the cells of 538eb23). At ss_cold the raw replica sits 3 mV low
+from the kick on VBP when the enable-switched fingers turn on, and recovers over
+about 100 ns. Three trials, none kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - tt / ss_cold / ff_hot (mV)
+   * - 17 drain-switched, 11 source-switched fingers (16 / 12 kept)
+     - 0.90 / 0.49 / 2.26
+   * - 15 / 13
+     - 2.06 / 2.35 / 0.94
+   * - source switches 40 or 56 um (48 um kept)
+     - 0.59 / 1.20 / 0.66 and 0.60 / 1.23 / 0.69
+
+The split moves the corners apart, and the finger's 2 um step is too coarse
+to place it between them; the row stays open (signoff/pending).
+
+Phase noise after the change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Model bench on the revision-3 cells (CI run of a0e9517; estimates):
+
+.. list-table::
+   :header-rows: 1
+
+   * - term (dBc/Hz at 1 MHz)
+     - budget
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Leeson
+     - -106
+     - -106.5
+     - -107.0
+     - -105.4
+   * - VCT
+     - -114
+     - -119.2
+     - -115.3
+     - -120.1
+   * - VBIAS
+     - -110
+     - -114.9
+     - -110.1
+     - -114.7
+   * - gate resistors, both sides
+     - -109
+     - -108.7
+     - -107.3
+     - -110.4
+   * - varactor-node resistors, both sides
+     - -110
+     - -108.8
+     - -108.5
+     - -109.8
+   * - pair flicker, both sides
+     - -112
+     - -114.6
+     - -114.5
+     - -114.8
+   * - rest
+     -
+     - -158.6
+     - -158.5
+     - -152.2
+   * - total
+     - -101.7 (row -98)
+     - -102.4
+     - -101.6
+     - -102.4
+   * - K varactor voltage, MHz/V
+     -
+     - 1254
+     - 1209
+     - 1258
+   * - K gates' DC, MHz/V
+     -
+     - -1061
+     - -1154
+     - -976
+   * - K centre tap at 1 MHz, MHz/V
+     - at most 100
+     - 71
+     - 131
+     - 50
+   * - loaded Q
+     -
+     - 6.91
+     - 7.06
+     - 6.80
+
+The total meets the specification's -98 at every corner with 3.6 dB or more
+to spare, close to the plan's -101.7. Three lines miss their own budget line
+by up to 1.5 dB: the resistors' (the tank-loss limit bounds them, "Core"
+above) and Leeson at ff_hot, where the tank loss is highest; VBIAS and VCT are
+inside theirs by 0.1 to 6 dB.
+
+The steps on the way, each with the model bench at the three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - total at tt / ss_cold / ff_hot (dBc/Hz)
+     - largest term
+   * - revision 2's cells (model of 61cb37d)
+     - -94.1 / -94.7 / -93.0
+     - VCT, -96.2 at tt
+   * - varactor nodes and gates on rhigh w = 1 um, l = 2 um (about 3 kohm), a
+       probe on a scratch copy
+     - -98.7 / -98.4 / -98.9
+     - VBIAS, -101.6 at tt
+   * - varactor nodes on 2 kohm, gates on 3 kohm, VBIAS filtered (cells of
+       7d8c9bf)
+     - -102.2 / -101.5 / -102.1
+     - Leeson, -106.0 at tt
+   * - VREF 6% up, port cap 0.3 pF, rail zero 27 MHz (CI run of a0e9517)
+     - -102.4 / -101.6 / -102.4
+     - Leeson
+
+The stretch row's -104 dBc/Hz is missed by about 2 dB: what is left is the
+tank's own Leeson term (-105 to -106.5), the two resistor lines (-107 to
+-111) and VBIAS at ss_cold. A lower K, by a smaller pair capacitance seen at
+the tank, would ease every FM line at once; it was not tried here.
+
+Sensitivities (sensitivity bench, a +30 mV step on VCT and a +10 mV step on
+the gates' level 40 ns after EN, each judged against a run without it;
+CI run of a0e9517), MHz/V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VCT, fast (10 to 20 ns after)
+     - -169
+     - -401
+     - 3
+   * - VCT, settled (50 to 60 ns after), row at most 100
+     - 56
+     - 24
+     - 79
+   * - gates' level, fast
+     - -1058
+     - -1006
+     - -941
+   * - gates' level, settled
+     - -1097
+     - -1137
+     - -945
+
+The settled VCT figure is what the common-mode path leaves once the varactor
+nodes have followed: the pair's drain junction capacitance alone moves the
+frequency by about +135 MHz/V at rest at ff_hot, and the 6% higher VCT lowers
+it. The fast figure is the varactor nodes still following the step within
+their corner. The gate figure is the pair's gate capacitance near threshold
+(DR17), unchanged by this work: the plan's lower K by pair width or gate
+coupling was not tried, since the amplitude rows have almost no margin left.
+
+Rail in revision 3
+~~~~~~~~~~~~~~~~~~
+
+The "Rail" section above is revision 2's rail. In revision 3 the feed-forward is
+28 uA (1.4 mA through the pass device at tt, from 44 uA and 2.2 mA), enabled by
+ENR, and the integrator cap is 20 um square (0.4 pF), which moves the zero from
+about 18 to 27 MHz. With the varactor nodes on 2 kohm the frequency follows
+VCT's own movement high-passed at about 8 ns (about 1.6 / 1.7 / 0.7 MHz per mV
+at tt / ss_cold / ff_hot, from repeated one-point tuning runs), so the tuning
+bench's pushing figure reads VCT still moving after the enable load step and
+after the 0.1 V VDD step, not a steady supply effect. Attempts (one-point
+tuning runs at VTUNE 0.45 V unless named; run folders of the rail work, cells of
+6342d45 with one change each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - pushing (MHz/V)
+     - rail margin tt / ss_cold / ff_hot (deg)
+     - kept
+   * - revision 3 cells as merged, zero at 18 MHz
+     - tt 231, ss_cold 158, ff_hot 140 (VTUNE 0.1 and 0.8 V)
+     - 57.4 / 50.5 / 59.1
+     -
+   * - mirror 1:25, zero at 27 MHz
+     - ff_hot 95, ss_cold 201
+     - 53.5 / 48.3 / 49.4
+     - no
+   * - shunt on VCT, cut off by the amplifier's output, feed-forward 29% up
+     - not run: VCT stayed at 0.398 V at ff_hot in the startup bench
+       (7979 ns) and had late excursions at tt (6169 ns)
+     -
+     - no
+   * - integrator zero 18 to 27 MHz alone
+     - tt 140 (three points), ss_cold 161 and 188 (VTUNE 0.1 and 0.45 V),
+       ff_hot -17 and -11
+     - 50.6 / 46.6 / 45.6
+     - yes
+
+On a rail-only bench with the measured load, not kept: 21% more feed-forward
+(VCT parks at 0.436 V at ff_hot with the pair at DC), pass device 0.2 or
+0.26 um long (margin 32 and 24 degrees), 800 um wide (43.4 degrees at ff_hot),
+25 pF more decoupling with a quarter more integrator resistance (145 MHz/V at
+ss_cold, but 42.3 degrees). With VREF 6% up the margin at ff_hot is
+45.0 degrees (CI run of a0e9517), just inside the 45 of the row: the zero cannot move
+further without a pole moved first. Pushing stays open at ss_cold
+(signoff/pending); the slow recovery after EN is the design review's DR25.
+
 Test mode
 ---------
 
@@ -702,3 +1076,93 @@ Revision 2:
    * - sequencer routing took 11 passes to clear a short (105 um die)
      - pins on the outer power ring's via stacks
      - 115 um die, 22.5 um round the core; routed in one pass
+
+Revision 3:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - phase-noise model 2 to 3 dB pessimistic
+     - the whole VCT and VBIAS terms added in amplitude, though most of VCT's
+       noise is the rail's own
+     - each device's paths in amplitude, devices in power
+   * - 3 kohm varactor-node resistors: node corner 8.6 MHz at ss_cold
+     - rhigh 40% above typical at wcs and -20 C
+     - 2 kohm (w = 1.5 um): 13.2 MHz at ss_cold
+   * - amplitude_low 0.226 V at ff_hot with the quieter core and bias
+     - 7.3% more tank loss at tt and more at ff_hot, where rhigh is lowest
+     - VREF 6% up (0.41 V): 0.253 V at ff_hot, power 3.91 mW at tt
+   * - 1 pF gate blocks with a varactor group cut (trial)
+     - settling 30.3 ns at tt, power 3.99 mW, amplitude_low still 0.245 V at
+       ss_cold
+     - not kept
+   * - first sensitivity bench read -33 MHz/V at ss_cold
+     - start-up drift in the windows
+     - each step judged against a run without it
+   * - always-on replica finger 0.8 mV above its class-B value
+     - no switch drops in its source path
+     - dummy switches held on, so every finger runs at one drop
+   * - raw replica on the VSS-held port at EN pulled it to 0.04 V and VBIAS
+       stayed 2 to 4 mV low for microseconds
+     - the replica dumped into the port and kicked VBP
+     - the port floats with the held gates; the raw replica joins at release
+   * - raw switch on for 0.5 ns before HOLDB fell, raw pulled to 0.1 V
+     - gated by HOLDB, which lags the hold inputs
+     - gated by the HOLD and THOLD inputs
+   * - enable-switched sources kicked VBP by 0.9 mV for microseconds
+     - their gate charge through the self-biased reference
+     - 4/7 drain-switched, 3/7 source-switched; a 5 pF cap on VBP, tried
+       first, slowed the reference's start-up
+   * - at ss_cold a 2 pF floating port held the gates 20 mV under VHOLD and
+       the pair settled in 51 ns
+     - the port charges through the gate resistors during the hold
+     - 0.6 pF, then 0.3 pF with the 3 kohm gate resistors (hold ready 3.3 to
+       2.9 ns at ss_cold)
+   * - raw-to-filter hand-over spiked 10 to 35 mV
+     - unequal edges of the transmission gate's halves
+     - each PMOS half's gate through a pass gate as slow as the inverter to
+       the NMOS half; a spike of about 0.3 ns remains (printed by bias_hold)
+   * - startup 3.1 us at ss_cold with EN high
+     - ENR came from the slow filter timer
+     - a fast timer of its own for ENR
+   * - VCT 0.82 V at ss_cold while the filter was still bypassed after ENR
+     - the gates saw the lagging filter node
+     - raw replica on the port also while the filter is bypassed; bypass
+       switches 4 um
+   * - operating point failed at ss_cold with EN high
+     - gmin and source stepping through the power-up timers
+     - startup and powerup take their final values from the settled end of
+       the transient, with a flatness check
+   * - VREF 3% low after halving its current
+     - rppd's end resistance: doubling the length does not double it
+     - 134.2 um, then 142.5 um for the 6% rise
+   * - VBIAS noise 6.2 nV/rtHz at ss_cold
+     - 8 um filter switch, its NMOS half nearly off there
+     - 24 um halves: 3.8 nV/rtHz
+   * - raw-to-filter hand-over 19 ns after release at ff_hot
+     - raw-feed timer too short at bcs passives
+     - timer 1.5 times longer
+   * - standby 0.156 mW with the always-on finger
+     - 32 uW more on VDDD
+     - VREF 12 to 6 uA, feed-forward reference 4 to 2 uA: 0.146 mW
+   * - bias_hold 1.2 mV at ss_cold (own row, open)
+     - the raw replica sits 3 mV low from the enable kick on VBP and recovers
+       over about 100 ns
+     - three trials of the switched split and switch size (Bias notes); open
+   * - pushing 231 / 158 / 140 MHz/V on the revision-3 cells
+     - the frequency now follows VCT's movement after the enable step and the
+       VDD step, which the old 0.9 Mohm varactor bias hid
+     - integrator zero 18 to 27 MHz: tt and ff_hot met; ss_cold open
+   * - shunt on VCT cut off by the amplifier's output (trial)
+     - it stays on in the DC state of the startup bench
+     - not kept
+   * - longer pass device against the VDD step (trial)
+     - lowers the mirror pole: 24 to 32 degrees
+     - not kept
+   * - CI at 210 CPU minutes, over the 200 of the plan
+     - two model faults (three model runs each) and the sensitivity bench
+     - the reference filter fault, no longer aimed at a dominant term, retired

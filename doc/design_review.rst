@@ -201,8 +201,8 @@ Review of the built revision 2 and of revision 3
      - the varactor gates on 0.9 Mohm behind 3.5 pF (45 kHz corner) follow the
        tank's common mode at 1 MHz, so VCT moves the frequency by about
        -1.05 GHz/V there, not by its DC figure
-     - varactor nodes on about 2 kohm of rhigh a side, corner near 20 MHz
-       (cells/core.spice, drawn)
+     - varactor nodes on 2 kohm of rhigh a side, corner 13 to 32 MHz over
+       the corners (cells/core.spice, drawn)
      - sensitivity bench, vct_sensitivity row at every corner (built); model
        bench, pn_vct and the VCT sensitivity at 1 MHz at every corner (built)
    * - DR17

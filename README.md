@@ -1,6 +1,6 @@
 # saddle_tank
 
-saddle_tank is a 10 GHz class-B cross-coupled LC VCO hard macro on IHP SG13G2, the local oscillator of an X-band transceiver. A tail-less NMOS cross-coupled pair drives a 0.5 nH differential inductor (a lumped model, outside the drawn core) whose centre tap sits on a regulated rail, VCT, about 0.38 V. The class-B amplitude is the supply-limited swing that VCT sets, and VDD reaches the tank only through the rail. PMOS switches hold the pair's gates at a replica hold level for start-up, then release them to a replica bias near threshold. Tuning is by sg13_hv_svaricap groups AC-coupled to the tank and biased from the ground-referred VTUNE pin. A source-follower buffer drives the divider; a peak detector and a switched-capacitor StrongARM comparator let production test read the amplitude.
+saddle_tank is a 10 GHz class-B cross-coupled LC VCO hard macro on IHP SG13G2, the local oscillator of an X-band transceiver. A tail-less NMOS cross-coupled pair drives a 0.5 nH differential inductor (a lumped model, outside the drawn core) whose centre tap sits on a regulated rail, VCT, about 0.41 V. The class-B amplitude is the supply-limited swing that VCT sets, and VDD reaches the tank only through the rail. PMOS switches hold the pair's gates at a replica hold level for start-up, then release them to a replica bias near threshold. Tuning is by sg13_hv_svaricap groups AC-coupled to the tank and biased from the ground-referred VTUNE pin. A source-follower buffer drives the divider; a peak detector and a switched-capacitor StrongARM comparator let production test read the amplitude.
 
 Every analog block is transistors; the core is drawn (layout/core.py), and the whole-circuit benches simulate its extracted netlist. The test sequencer is SystemVerilog (rtl/sequencer.sv), placed and routed with the kit's stock OpenROAD flow (flow/), and acts in the test-mode bench through Icarus. An open-loop model of the core (saddle_tank/openloop/) predicts amplitude, loaded Q, start-up margin and an estimate of phase noise from ngspice runs at each corner. The datasheet is doc/datasheet.rst.
 
@@ -8,14 +8,14 @@ Every analog block is transistors; the core is drawn (layout/core.py), and the w
 
 ```
  VDD --> rail (1:50 PMOS mirror, PI error amp on VDDD, feed-forward, 100 pF) --> VCT
-           ^ VREF, VBP                                                              |
+           ^ VREF, VBP, ENR                                                         |
            |                                     inductor (0.5 nH, Q 12, centre tap on VCT)
            |                                            TANKP        TANKN
            |                                              |            |
  VTUNE ----------------------------------------> core: pair, svaricaps, coupling, gate RC, hold switches (drawn)
            |                                              ^     ^     ^
            |                                        VBIAS |     | VHOLD | HOLDB
- EN, HOLD, THOLD --> bias (reference, replicas, hold logic on VDDD) --> VBN
+ EN, HOLD, THOLD --> bias (reference, replicas, VBIAS filter, power-up timers, hold logic on VDDD) --> VBN
                                                           |            |
                                                           +--> buffer (AC-coupled followers) --> OUTP, OUTN (30 fF each)
                                                           |            |
@@ -45,44 +45,51 @@ Ports beside the architecture's lists: the bias block has VDDD (its reference an
 
 ## Results
 
-Figures from the CI run of cc6294e (`.ci/run` on a clean clone, 2026-12-25; `signoff run signoff/saddle_tank.toml`, table in build/signoff/saddle_tank/spec/table.md). The core in every whole-circuit and core bench is the drawn core's own extracted netlist (build/extracted/core.spice, devices as drawn and Magic's wiring capacitance); signoff's report calls it the schematic because its own pex refuses that netlist (signoff/pending). The other blocks are schematic. Phase noise, loaded Q and start-up margin come from the model and are estimates. The limits are the specification's; rows marked "own" are the project's own.
+Figures from the CI run of a0e9517 (`.ci/run` on a clean clone, 2026-12-25; `signoff run signoff/saddle_tank.toml`, table in build/signoff/saddle_tank/spec/table.md). The core in every whole-circuit and core bench is the drawn core's own extracted netlist (build/extracted/core.spice, devices as drawn and Magic's wiring capacitance); signoff's report calls it the schematic because its own pex refuses that netlist (signoff/pending). The other blocks are schematic. Phase noise, loaded Q and start-up margin come from the model and are estimates. The limits are the specification's; rows marked "own" are the project's own.
 
 | row | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function_typical | LO swing, V diff peak | >= 0.3 | 0.466 | | | met |
-| function_corners | LO swing, V diff peak | >= 0.3 | 0.466 | 0.376 | 0.493 | met |
-| settling | ns from EN | <= 30 | 21.8 | 18.8 | 10.3 | met |
-| amplitude_low | V single-ended | >= 0.25 | 0.277 | 0.258 | 0.275 | met |
-| amplitude_high | V single-ended | <= 0.40 | 0.317 | 0.298 | 0.317 | met |
-| tune_bottom | GHz | <= 9.8 | 9.556 | 9.511 | 9.626 | met |
-| tune_top | GHz | >= 10.2 | 10.367 | 10.326 | 10.426 | met |
-| pushing | MHz/V | <= 150 | 64.6 | 32.0 | 76.7 | met |
-| pushing_stretch | MHz/V | <= 75 (stretch) | 64.6 | 32.0 | 76.7 | missed at ff_hot |
-| power | mW, all supplies | <= 4 (tt) | 3.75 | | | met |
+| function_typical | LO swing, V diff peak | >= 0.3 | 0.470 | | | met |
+| function_corners | LO swing, V diff peak | >= 0.3 | 0.470 | 0.398 | 0.477 | met |
+| settling | ns from EN | <= 30 | 16.2 | 17.6 | 28.2 | met |
+| amplitude_low | V single-ended | >= 0.25 | 0.277 | 0.282 | 0.254 | met |
+| amplitude_high | V single-ended | <= 0.40 | 0.326 | 0.324 | 0.305 | met |
+| tune_bottom | GHz | <= 9.8 | 9.596 | 9.541 | 9.660 | met |
+| tune_top | GHz | >= 10.2 | 10.423 | 10.361 | 10.491 | met |
+| pushing | MHz/V | <= 150 | 127.4 | 192.4 | 28.7 | missed at ss_cold, open |
+| pushing_stretch | MHz/V | <= 75 (stretch) | 127.4 | 192.4 | 28.7 | missed at tt and ss_cold |
+| power | mW, all supplies | <= 4 (tt) | 3.89 | | | met |
 | detector_tracking | %, worst of 10 samples | <= 15 | 7.7 | 6.8 | 9.5 | met |
-| phase_noise | dBc/Hz at 1 MHz, model estimate | <= -98 | -91.2 | -91.4 | -90.4 | missed, open after three attempts |
-| phase_noise_stretch | dBc/Hz | <= -104 (stretch) | -91.2 | -91.4 | -90.4 | missed |
-| model_agreement | %, model against transient | <= 10 | 1.0 | 0.6 | 0.7 | met |
-| rail_stability | deg, worst of three loads | >= 45 | 57.4 | 53.8 | 59.4 | met |
-| startup | ns, EN low / high | <= 2000 | 1037 / 991 | 1378 / 1199 | 861 / 883 | met |
+| phase_noise | dBc/Hz at 1 MHz, model estimate | <= -98 | -102.4 | -101.6 | -102.4 | met |
+| phase_noise_stretch | dBc/Hz | <= -104 (stretch) | -102.4 | -101.6 | -102.4 | missed |
+| model_agreement | %, model against transient | <= 10 | 5.3 | 5.1 | 4.7 | met |
+| rail_stability | deg, worst of three loads | >= 45 | 49.8 | 45.8 | 45.0 | met |
+| startup | ns, EN low / high | <= 2000 | 1458 / 1483 | 1803 / 1782 | 1165 / 1276 | met |
 | test_mode | wrong or missing bits | 0 | 0 | 0 | 0 | met |
 | sequencer_bench | failed checks | 0 | 0 (333 checks) | | | met |
 | sequencer_setup, sequencer_hold | ns, slow / fast corner, 5% derate | >= 0 | 1.929 / 0.123 | | | met |
 | sequencer_routing | violations | 0 | 0 | | | met |
 | core_tune_top (core configuration) | GHz | >= 10.2 | | | | open: tool, see the stand-in below |
-| core_tune_top_extracted (own stand-in) | GHz | >= 10.2 | 10.367 | 10.336 | 10.423 | met |
-| amplitude_mismatch (own) | V, 10 samples at tt | 0.25 to 0.40 | 0.291 to 0.326 | | | met |
-| lo_swing_ff_low_vdd (own) | V at VDD 0.85 V | >= 0.3 | | | 0.479 | met |
-| rail_rejection (own) | dB at 1 MHz | >= 30 | 38.9 | 39.2 | 35.2 | met |
-| standby_power (own) | mW, EN low | <= 0.15 (tt) | 0.121 | | | met |
-| bias_hold_ready (own) | ns | <= 3 | 1.70 | 2.55 | 1.20 | met |
+| core_tune_top_extracted (own stand-in) | GHz | >= 10.2 | 10.428 | 10.380 | 10.486 | met |
+| amplitude_mismatch (own) | V, 10 samples at tt | 0.25 to 0.40 | 0.290 to 0.339 | | | met |
+| lo_swing_ff_low_vdd (own) | V at VDD 0.85 V | >= 0.3 | | | 0.461 | met |
+| rail_rejection (own) | dB at 1 MHz | >= 30 | 43.0 | 41.6 | 42.3 | met |
+| standby_power (own) | mW, EN low | <= 0.15 (tt) | 0.149 | | | met |
+| standby_amplitude (own) | mV, tank 30 to 40 ns after a 1 mV kick, EN low | < 1 | 0.000 | 0.000 | 0.000 | met |
+| vct_sensitivity (own) | MHz/V, 50 to 60 ns after a 30 mV VCT step | -100 to 100 | 56 | 24 | 79 | met |
+| vbias_noise (own) | nV/rtHz at 1 MHz | <= 4.5 | 2.40 | 3.85 | 2.68 | met |
+| powerup (own) | us, every bias within 1%, EN low / high | <= 10 | 2.20 / 2.20 | 2.83 / 3.04 | 1.84 / 3.40 | met |
+| bias_hold (own) | mV, VBIAS from 20 ns after release | <= 1 | 0.60 | 1.22 | 0.67 | missed at ss_cold, open |
+| bias_hold_ready (own) | ns | <= 3 | 1.98 | 2.95 | 1.42 | met |
 | buffer_lo_swing (own) | V at 0.25 V per side | >= 0.3 | 0.392 | 0.346 | 0.413 | met |
 | buffer_current (own) | mA | <= 0.72 | 0.512 | 0.414 | 0.593 | met |
 | detector_tracking_ff_low_vdd (own) | % at VDD 0.85 V | <= 15 | | | 15.7 | missed (crossing case) |
 | comparator_decisions, comparator_mismatch (own) | wrong decisions | 0 | 0 (and 10 samples) | 0 | 0 | met |
 | core_lu_b, core_wide_space (own) | violations on the drawn core | 0 | 0, 0 | | | met |
 
-Planted faults: the buffer coupling slip (circuit) and the sequencer's synchronous reset (logic) are caught; the reference filter slip aimed at the model moves phase noise from -91.2 to -76.3 dBc/Hz at tt, but signoff cannot count it as caught while the phase_noise row fails without it (signoff/pending). The drawn core (`signoff run signoff/core.toml`): DRC clean with the kit's decks, LVS matched, the planted layout fault caught by LVS; 108.4 by 92.8 um. Other figures of the CI run: mid-tune frequency 10.03 GHz at tt, VCT 0.388 V at tt in class B, release amplitude 0.41 V differential at tt and 0.11 V at ss_cold, peak drain voltage of the pair 0.70 V (ff_hot), loaded Q 7.2 to 7.5 and start-up margin 5.0 to 5.5 dB (model). The operating-point characterisation, the rail's loop, phase noise, the crossing runs and each design failure are in the Design notes.
+Phase-noise terms of the model at 1 MHz (dBc/Hz, tt / ss_cold / ff_hot, same run): Leeson -106.5 / -107.0 / -105.4, VCT -119.2 / -115.3 / -120.1, VBIAS -114.9 / -110.1 / -114.7, gate resistors -108.7 / -107.3 / -110.4, varactor-node resistors -108.8 / -108.5 / -109.8, pair flicker -114.6 / -114.5 / -114.7.
+
+Planted faults, each caught in the same run: the buffer coupling slip (circuit, function_typical 0.087 V), the sequencer's synchronous reset (logic, 95 failed checks) and the VBIAS filter's bypass left on in class B (circuit aimed at the model: phase_noise -93.3 to -90.8 dBc/Hz at the three corners). The reference filter slip, aimed at phase noise while VCT was its largest term, failed the row at two corners only once the varactor nodes were held (-99.0 dBc/Hz at tt, -93.6 at ss_cold) and was retired for its three model runs of CPU time. The drawn core (`signoff run signoff/core.toml`): DRC clean with the kit's decks, LVS matched, the planted layout fault caught by LVS; 108.4 by 92.8 um. Other figures of the CI run: mid-tune frequency 10.07 GHz at tt, VCT 0.410 V at tt in class B, release amplitude 0.24 V differential at tt and 0.009 V at ss_cold (class B grows from it within the settling row), peak drain voltage of the pair 0.76 V (ff_hot), loaded Q 6.8 to 7.1 and start-up margin 4.7 to 5.4 dB (model). The operating-point characterisation, the rail's loop, phase noise, the crossing runs and each design failure are in the Design notes.
 
 ![layout of the core](doc/core_layout.png)
 ![start-up at tt](doc/top_tt.png)
@@ -91,7 +98,7 @@ Planted faults: the buffer coupling slip (circuit) and the sequencer's synchrono
 
 doc/core_layout.png is generated by layout/plot.py (`make layout`), the others by doc/plots.py from the CI run's top, tuning, detector and model runs.
 
-CPU: the whole CI run (on 8dc14cf, the circuits of cc6294e) took 20 min 45 s on 8 cores and 132 CPU minutes, both configurations and the planted faults included.
+CPU: the whole CI run of b013d26 (the circuits of a0e9517, one planted fault fewer) took 33 min 49 s on 8 cores and 195 CPU minutes, both configurations and the planted faults included, against a limit of 200 (Design notes, "CPU time at ss_cold").
 
 ## Use
 
