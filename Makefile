@@ -38,8 +38,8 @@ signoff:
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
 # once, outside ci: each block's shortest bench where the specification's ranges cross
-CROSS_BENCHES := rail startup bias_start detector buffer comparator amplitude core_tune
-CROSS_CORNERS := ss_bcs ff_wcs ff_hot_low_vdd
+CROSS_BENCHES := rail startup bias_start detector buffer comparator amplitude class_b core_tune
+CROSS_CORNERS := ss_bcs ff_wcs ff_hot_low_vdd ff_hot_low_vddd
 
 crossings:
 	mkdir -p build/crossings

@@ -12,13 +12,16 @@ xe1 enb EN VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
 xe2 enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * reference, always on: 4 ua unit = (vsg_p - vgs_n) / rc
-* the unit runs about 25% low at ss_cold and high at ff_hot; vref, one and a half
-* units into a like rppd, spreads 8%
+* the unit runs about 9% low at ss_cold and 4% high at ff_hot
 xr1 VSS VSS rb rb sg13_lv_pmos w=10u l=1u ng=1
-xr2 VBP rb rc VSS sg13_lv_nmos w=10u l=2u ng=1
-xr3 rc VSS VSS rppd w=0.5u l=89u b=0
+xr2 d2 rb rc VSS sg13_lv_nmos w=10u l=2u ng=1
+xr3 rc VSS VSS rppd w=0.5u l=73u b=0
 xm1 VBP VBP VDDD VDDD sg13_lv_pmos w=2u l=1u ng=1
-xm2 rb VBP VDDD VDDD sg13_lv_pmos w=2u l=1u ng=1
+xm2 m2 VBP VDDD VDDD sg13_lv_pmos w=2u l=1u ng=1
+* self-cascodes: the wide upper device holds the lower one's vds, so that
+* neither the unit nor rb follows vddd
+xr2c VBP rb d2 VSS sg13_lv_nmos w=40u l=2u ng=4
+xm2c rb VBP m2 VDDD sg13_lv_pmos w=8u l=1u ng=4
 
 * start-up: kick VBP low until a copy of the unit beats a weak sink
 xs1 rk VBP VDDD VDDD sg13_lv_pmos w=1u l=1u ng=1
@@ -27,15 +30,25 @@ xs3 su rk VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xs4 su rk VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xs5 VBP su VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
 
-* vref, 6 ua into rppd, about 0.41 v: 6% above revision 2, for the class-b
-* amplitude at ff_hot that the varactor-node and gate resistors' loss takes
-xm3 vr VBP VDDD VDDD sg13_lv_pmos w=3u l=1u ng=1
-xr4 vr VSS VSS rppd w=0.5u l=142.5u b=0
+* vref, 5.2 ua into rppd: a v-to-i of its own, rb less the vgs of an nmos short
+* enough that its process shift is the pmos level's, so vref holds over process
+* and rises about 6% from 27 to 85 c, as the class-b amplitude needs; a fifth of
+* the v-to-i resistor is rsil, whose tempco holds that rise down
+xq1 qn rb qs VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xq1c qd rb qn VSS sg13_lv_nmos w=32u l=1u ng=8
+xq3 qs qt VSS rppd w=0.5u l=311u b=0
+xq4 qt VSS VSS rsil w=0.5u l=200u b=13
+xq2 qm qd VDDD VDDD sg13_lv_pmos w=2u l=2u ng=1
+xq2c qd qd qm VDDD sg13_lv_pmos w=8u l=2u ng=4
+xm3 m3 qd VDDD VDDD sg13_lv_pmos w=12u l=2u ng=6
+xm3c vr qd m3 VDDD sg13_lv_pmos w=48u l=2u ng=24
+xr4 vr VSS VSS rppd w=0.5u l=157.5u b=0
 
-* reference filter, 0.55 mohm and 4 pf: 70 khz; a larger resistor would turn the
-* rail pair's gate leakage into an offset
-xf1 vr VREF VSS rhigh w=0.5u l=92u b=1
-xf2 VREF VSS cap_cmim w=52u l=52u
+* reference filter, 1.1 mohm and 2 pf: 70 khz; more cap would slow vref's
+* power-up through xr4, a larger resistor would turn the rail pair's gate leakage
+* into an offset
+xf1 vr VREF VSS rhigh w=0.5u l=92u b=3
+xf2 VREF VSS cap_cmim w=37u l=37u
 * bypassed in standby, and after power-up until pd crosses (about 3 us at ss_cold),
 * so that VREF is settled whenever en rises
 xf3 vr byp VREF VSS sg13_lv_nmos w=1u l=0.13u ng=1

@@ -3,8 +3,8 @@ import sys
 
 import numpy as np
 
-from .measure import (cycle_edges, envelope, frequency, need, release_amplitude, settle_time, side_amplitude,
-                      tank_amplitude)
+from .measure import (average, cycle_edges, envelope, frequency, need, release_amplitude, settle_time,
+                      side_amplitude, tank_amplitude)
 from .waves import MeasureError, finite_figures, read_wrdata
 
 TOP_STOP = 60e-9
@@ -18,6 +18,10 @@ WINDOWS = {0.85: (32e-9, 40e-9), 0.95: (62e-9, 70e-9)}
 VDD_TOL = 5e-3
 STEP_TOL = 1e-12
 STEADY = 0.8
+CLASS_B_STOP = 100e-9
+CLASS_B_WINDOW = (80e-9, 100e-9)
+VCT_DRIFT = 1e-3
+AMP_DRIFT = 0.01
 
 
 def load(run, name, ncols, stop):
@@ -105,14 +109,47 @@ def tuning(run):
     }
 
 
-BENCHES = {"top": top, "tuning": tuning}
+def class_b_half(t, tankp, tankn, vct, a, b):
+    """Lower side amplitude, mean VCT and frequency from a to b."""
+    w = (t >= a) & (t <= b)
+    edges = cycle_edges(t[w], (tankp - tankn)[w])
+    need(edges, HALF_CYCLES, f"class B {a * 1e9:.0f} to {b * 1e9:.0f} ns")
+    amp = min(side_amplitude(t[w], tankp[w], edges), side_amplitude(t[w], tankn[w], edges))
+    return amp, average(t, vct, a, b), frequency(edges)
+
+
+def class_b(run):
+    """Figures of the class_b bench: lower side amplitude over the window, which must find VCT and
+    the amplitude settled (each half of the window against the other)."""
+    t, tankp, tankn, vct = load(run, "class_b.dat", 4, CLASS_B_STOP)
+    a, b = CLASS_B_WINDOW
+    mid = (a + b) / 2
+    amp, level, freq = class_b_half(t, tankp, tankn, vct, a, b)
+    first, second = class_b_half(t, tankp, tankn, vct, a, mid), class_b_half(t, tankp, tankn, vct, mid, b)
+    vct_drift = second[1] - first[1]
+    amp_drift = second[0] / first[0] - 1
+    print(f"class B {a * 1e9:.0f} to {b * 1e9:.0f} ns: sides from {amp:.4f} V, VCT {level:.4f} V, "
+          f"drift {vct_drift * 1e3:+.2f} mV and {amp_drift * 100:+.2f}%", file=sys.stderr)
+    if abs(vct_drift) > VCT_DRIFT or abs(amp_drift) > AMP_DRIFT:
+        raise MeasureError(f"class B not settled: VCT moved {vct_drift * 1e3:+.2f} mV and the amplitude "
+                           f"{amp_drift * 100:+.2f}% between the halves of {a * 1e9:.0f} to {b * 1e9:.0f} ns")
+    return {
+        "amp_min_v": amp,
+        "vct_v": level,
+        "vct_drift_mv": vct_drift * 1e3,
+        "amp_drift_pct": amp_drift * 100,
+        "freq_ghz": freq * 1e-9,
+    }
+
+
+BENCHES = {"top": top, "tuning": tuning, "class_b": class_b}
 
 
 def main(args):
     """Print one bench's figures as name = number; exit non-zero on any problem."""
     try:
         if len(args) != 1 or args[0] not in BENCHES:
-            raise MeasureError("usage: python3 -m saddle_tank.post top|tuning")
+            raise MeasureError(f"usage: python3 -m saddle_tank.post {'|'.join(BENCHES)}")
         run = os.environ.get("SIGNOFF_DIR")
         if not run:
             raise MeasureError("SIGNOFF_DIR is not set")

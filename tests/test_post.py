@@ -208,3 +208,52 @@ def test_tuning_fails_on_dying_tune_point(good_tuning):
 
 def test_unknown_bench_fails(tmp_path):
     assert failed("nokit", tmp_path)
+
+
+CLASS_B_NAMES = ["time", "v(tankp)", "v(tankn)", "v(vct)"]
+
+
+def class_b_waves(rng, amps, vct_step=0.0, grow=0.0, stop=100e-9):
+    """Class B at 9.6 GHz from 80 ns: side amplitudes amps (p, n) plus a 10 mV second harmonic,
+    VCT 0.42 V moving by vct_step and the amplitude by grow (fractions) across 80 to 100 ns."""
+    t = grid([(0, 79e-9, 50e-12), (79e-9, stop, 2e-12)], rng)
+    phi = 2 * np.pi * 9.6e9 * t
+    ramp = np.clip((t - 80e-9) / 20e-9, 0, 1)
+    vct = 0.42 + vct_step * ramp + rng.normal(0, 0.2e-3, t.size)
+    size = 1 + grow * ramp
+    h = 0.01 * np.cos(2 * phi)
+    tankp = vct + (amps[0] - 0.01) * size * np.cos(phi) + h + rng.normal(0, 0.5e-3, t.size)
+    tankn = vct - (amps[1] - 0.01) * size * np.cos(phi) + h + rng.normal(0, 0.5e-3, t.size)
+    return t, tankp, tankn, vct
+
+
+@pytest.mark.parametrize("amps", [(0.26, 0.31), (0.31, 0.26)], ids=["p_lower", "n_lower"])
+def test_class_b_figures(tmp_path, amps):
+    write(tmp_path / "class_b.dat", CLASS_B_NAMES, class_b_waves(np.random.default_rng(31), amps))
+    code, fig, text = post("class_b", tmp_path)
+    assert code == 0, text
+    assert fig["amp_min_v"] == pytest.approx(0.26, abs=2e-3)
+    assert fig["vct_v"] == pytest.approx(0.42, abs=0.5e-3)
+    assert abs(fig["vct_drift_mv"]) < 0.2
+    assert abs(fig["amp_drift_pct"]) < 0.5
+    assert fig["freq_ghz"] == pytest.approx(9.6, abs=1e-3)
+
+
+def test_class_b_fails_while_vct_moves(tmp_path):
+    write(tmp_path / "class_b.dat", CLASS_B_NAMES, class_b_waves(np.random.default_rng(32), (0.26, 0.26), vct_step=4e-3))
+    assert failed("class_b", tmp_path)
+
+
+def test_class_b_fails_while_amplitude_grows(tmp_path):
+    write(tmp_path / "class_b.dat", CLASS_B_NAMES, class_b_waves(np.random.default_rng(33), (0.26, 0.26), grow=0.04))
+    assert failed("class_b", tmp_path)
+
+
+def test_class_b_fails_on_short_run(tmp_path):
+    write(tmp_path / "class_b.dat", CLASS_B_NAMES, class_b_waves(np.random.default_rng(34), (0.26, 0.26), stop=95e-9))
+    assert failed("class_b", tmp_path)
+
+
+def test_class_b_fails_on_wrong_column_count(tmp_path):
+    write(tmp_path / "class_b.dat", CLASS_B_NAMES[:3], class_b_waves(np.random.default_rng(35), (0.26, 0.26))[:3])
+    assert failed("class_b", tmp_path)
