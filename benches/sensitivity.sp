@@ -49,7 +49,8 @@ foreach run 0 1 2
   foreach d xva xvb xvc xvd xve xvf xvg
     alter @d.xdut.{$d}.dsubw[temp]=27
   end
-  tran 1p 100.1n 0 1p
+  * 2 ps steps: the settled figure moves by under 5 MHz/V against 1 ps steps, at half the cpu time
+  tran 2p 100.1n 0 2p
   let vd = v(tankp) - v(tankn)
   * a failed meas keeps what it held: start each from an impossible time
   let t0a = -1

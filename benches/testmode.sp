@@ -3,7 +3,10 @@ saddle_tank test mode: whole circuit and sequencer, one part inside and one outs
 .param vtune=0.45
 .param gdet=0.6076
 .param refcom=0.4
-.option method=gear reltol=1e-4
+* 1 tohm from every node to ground, a few pa against the microamps of any bias: the
+* two-part operating point at ss_cold fails gmin and source stepping on the svaricap
+* well diode without it
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .subckt part vdd vddd test_clk test_en cmp thold_drive sel_drive pass_lo_drive pass_hi_drive done_drive params: low=0.2 high=0.4
 * en high and settled from the operating point, as when a test starts: an en edge 30 ns before

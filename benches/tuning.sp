@@ -19,7 +19,8 @@ foreach vt 0.1 0.45 0.8
   foreach d xva xvb xvc xvd xve xvf xvg
     alter @d.xdut.xcore.{$d}.dsubw[temp]=27
   end
-  tran 1p 70n 0 1p
+  * 2 ps steps read the frequency 0.4% and the amplitude 1% under 1 ps steps, at half the cpu time
+  tran 2p 70n 0 2p
   wrdata tune_{$&n}.dat v(xdut.tankp) v(xdut.tankn) v(vdd)
 end
 .endc

@@ -113,10 +113,10 @@ def test_noise_sources_must_add_up(tmp_path):
         noise_sources(tmp_path / "none.raw", 2)
 
 
-def run(tmp_path, code, lines):
-    log = open(tmp_path / "x.log", "w")
-    script = "import sys\n" + "".join(f"print({line!r})\n" for line in lines) + f"sys.exit({code})\n"
-    return finish(subprocess.Popen([sys.executable, "-c", script], stdout=log, stderr=subprocess.STDOUT), log)
+def run(tmp_path, code, lines, script=""):
+    log, notes = open(tmp_path / "x.log", "w"), open(tmp_path / "x.err", "w")
+    script += "import sys\n" + "".join(f"print({line!r})\n" for line in lines) + f"sys.exit({code})\n"
+    return finish(subprocess.Popen([sys.executable, "-c", script], stdout=log, stderr=notes), (log, notes))
 
 
 def test_finish_passes_a_clean_log(tmp_path):
@@ -128,6 +128,18 @@ def test_finish_passes_a_clean_log(tmp_path):
 def test_finish_fails_on_an_error_line(tmp_path, line):
     with pytest.raises(MeasureError):
         run(tmp_path, 0, ["vct = 0.377", line])
+
+
+def test_finish_fails_on_an_error_line_on_stderr(tmp_path):
+    with pytest.raises(MeasureError, match="too small"):
+        run(tmp_path, 0, ["vct = 0.377"], "import sys\nprint('Error: timestep too small', file=sys.stderr)\n")
+
+
+def test_finish_keeps_an_echo_line_whole_across_a_note(tmp_path):
+    # ngspice's notes go to stderr unbuffered, in the middle of a buffered echo line
+    split = ("import sys\nsys.stdout.write('coupling 0.')\nprint('Note: Starting dynamic gmin stepping', "
+             "file=sys.stderr, flush=True)\nprint('0500 0.81267')\n")
+    assert echoed(run(tmp_path, 0, [], split), "coupling", 1) == [[0.05, 0.81267]]
 
 
 def test_finish_fails_on_an_exit_code(tmp_path):

@@ -39,23 +39,28 @@ def start(run, name, values, out=None):
     """Write a deck from its template (under the name out, if given) and start ngspice on it in the run folder."""
     deck = write_deck(run, name, values, out)
     log = open(os.path.join(run, os.path.basename(deck).replace(".sp", ".log")), "w")
-    process = subprocess.Popen(["ngspice", "-b", deck], cwd=run, stdout=log, stderr=subprocess.STDOUT, text=True)
-    return process, log
+    # stderr apart: its notes arrive unbuffered and would split the buffered echo lines
+    notes = open(log.name.replace(".log", ".err"), "w")
+    process = subprocess.Popen(["ngspice", "-b", deck], cwd=run, stdout=log, stderr=notes, text=True)
+    return process, (log, notes)
 
 
-def finish(process, log):
-    """Wait for ngspice; its log text, or an error on a non-zero exit or any error line."""
+def finish(process, logs):
+    """Wait for ngspice; its stdout text, or an error on a non-zero exit or any error line in either stream."""
     code = process.wait()
-    log.close()
-    with open(log.name) as handle:
-        text = handle.read()
-    name = os.path.basename(log.name)
+    texts = []
+    for log in logs:
+        log.close()
+        with open(log.name) as handle:
+            texts.append(handle.read())
+    name = os.path.basename(logs[0].name)
     if code != 0:
         raise MeasureError(f"ngspice exit {code} on {name}")
-    bad = [line for line in text.splitlines() if re.search(r"error|too small|aborted|interrupted", line, re.I)]
+    bad = [line for text in texts for line in text.splitlines()
+           if re.search(r"error|too small|aborted|interrupted", line, re.I)]
     if bad:
         raise MeasureError(f"{name}: {bad[0].strip()[:120]}")
-    return text
+    return texts[0]
 
 
 def simulate(run, name, values, out=None):
