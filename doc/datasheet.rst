@@ -122,16 +122,21 @@ tens of ns and then from the filter; the amplitude settles to its class-B value
 within 30 ns of EN. HOLD must not stay high for more than 1 us, because the hold
 swing is larger than the class-B swing.
 
+VCT follows VREF, which the bias block holds within 1% over the VDDD range and
+which rises from about 0.41 V at 27 C to 0.44 V at 85 C, because the class-B
+amplitude needs more VCT hot; the amplitude is least at the bottom of the tune
+range (Design notes, "VREF against VDDD, process and temperature").
+
 After the supplies ramp from 0 in 1 us, every bias (VREF, VCT, VBIAS and its
-filter, VHOLD, VBN) is within 1% of its final value within 3.4 us at
-every corner, with EN low or high (powerup bench, CI run of a0e9517). EN may rise
+filter, VHOLD, VBN) is within 1% of its final value within 3.1 us at
+every corner, with EN low or high (powerup bench, CI run of 73dad1a). EN may rise
 4 us after the supplies; if EN is already high, the macro waits for its
 own power-up timer before it enables the pair and the rail's feed-forward.
 
 Electrical characteristics
 --------------------------
 
-Figures from the CI run of a0e9517 (``signoff run signoff/saddle_tank.toml``).
+Figures from the CI run of 73dad1a (``signoff run signoff/saddle_tank.toml``).
 "Extracted" means the whole circuit with the drawn core's own extracted netlist
 and the other blocks as schematic; "schematic" means the block's schematic
 alone or in its bench (a bench of the bias or rail with the core uses the
@@ -149,42 +154,49 @@ extracted core); "model" means the open-loop model, an estimate.
    * - LO swing at 30 fF, differential peak (V)
      - >= 0.3
      - 0.470
-     - 0.398
-     - 0.477
+     - 0.378
+     - 0.495
      - extracted
    * - settling from EN, within 10% (ns)
      - <= 30
-     - 16.2
-     - 17.6
-     - 28.2
+     - 16.3
+     - 16.8
+     - 28.9
      - extracted
    * - class-B amplitude over tune and supply, single-ended peak (V)
      - 0.25 to 0.40
      - 0.277 to 0.326
-     - 0.282 to 0.324
-     - 0.254 to 0.305
+     - 0.263 to 0.303
+     - 0.264 to 0.322
+     - extracted
+   * - class-B amplitude at 85 C, VDDD 1.08 V and VTUNE 0.1 V, 80 to 100 ns
+       after EN, single-ended peak (V)
+     - >= 0.25
+     - 0.266
+     -
+     - 0.258
      - extracted
    * - tune range at both supply ends (GHz)
      - covers 9.8 to 10.2
-     - 9.596 to 10.423
-     - 9.541 to 10.361
-     - 9.660 to 10.491
+     - 9.563 to 10.380
+     - 9.501 to 10.313
+     - 9.632 to 10.454
      - extracted
    * - pushing, 0.85 to 0.95 V (MHz/V)
      - <= 150
-     - 127.4
-     - 192.4
+     - 141.8
+     - 191.0
      - 28.7
      - extracted; unmet at ss_cold
    * - total power, normal operation (mW)
      - <= 4 at tt
-     - 3.89
-     - 3.42
-     - 4.30
+     - 3.91
+     - 3.29
+     - 4.38
      - extracted
    * - standby power, EN low (mW)
      - <= 0.15 at tt (plan)
-     - 0.149
+     - 0.148
      -
      -
      - schematic
@@ -197,38 +209,38 @@ extracted core); "model" means the open-loop model, an estimate.
    * - phase noise at 1 MHz (dBc/Hz)
      - <= -98
      - -102.4
-     - -101.6
-     - -102.4
+     - -101.5
+     - -102.7
      - model, estimate
    * - loaded Q
      -
      - 6.91
-     - 7.06
-     - 6.80
+     - 7.10
+     - 6.78
      - model
    * - start-up margin at the hold level (dB)
      -
      - 5.2
-     - 5.4
-     - 4.7
+     - 5.5
+     - 4.6
      - model
    * - model amplitude against the transient (%)
      - <= 10
      - 5.3
-     - 5.1
-     - 4.7
+     - 5.0
+     - 4.9
      - model
    * - VCT to frequency, 50 to 60 ns after a 30 mV step (MHz/V)
      - within 100
-     - 56
-     - 24
-     - 79
+     - 60
+     - 30
+     - 88
      - extracted
    * - VBIAS noise at 1 MHz at the core's port (nV/rtHz)
      - <= 4.5
-     - 2.40
-     - 3.85
-     - 2.68
+     - 2.42
+     - 3.81
+     - 2.77
      - schematic
    * - detector tracking, worst of 10 samples (%)
      - <= 15
@@ -238,27 +250,27 @@ extracted core); "model" means the open-loop model, an estimate.
      - schematic
    * - VCT start-up from the supply ramp, EN low / high (ns)
      - <= 2000
-     - 1458 / 1483
-     - 1803 / 1782
-     - 1165 / 1276
+     - 1379 / 1392
+     - 1750 / 1702
+     - 1114 / 1176
      - schematic
    * - every bias within 1% after the supply ramp, EN low / high (us)
      - <= 10
-     - 2.20 / 2.20
-     - 2.83 / 3.04
-     - 1.84 / 3.40
+     - 2.26 / 2.26
+     - 2.84 / 3.04
+     - 1.99 / 1.98
      - schematic
    * - VBIAS from 20 ns after a 10 ns hold's release (mV)
      - <= 1
-     - 0.60
-     - 1.22
-     - 0.67
+     - 0.57
+     - 1.26
+     - 0.85
      - schematic; unmet at ss_cold
    * - rail phase margin, worst of three loads (deg)
      - >= 45
-     - 49.8
-     - 45.8
-     - 45.0
+     - 50.0
+     - 46.0
+     - 45.4
      - schematic
    * - test mode, wrong or missing bits
      - 0
@@ -268,12 +280,12 @@ extracted core); "model" means the open-loop model, an estimate.
      - extracted
    * - frequency at mid tune (GHz)
      -
-     - 10.07
-     - 10.02
-     - 10.12
+     - 10.04
+     - 9.98
+     - 10.10
      - extracted
 
-The power at ff_hot (4.30 mW) is above 4 mW; the specification states power at
+The power at ff_hot (4.38 mW) is above 4 mW; the specification states power at
 typical only. Limits marked "plan" or without a specification row are the
 project's own. The sequencer's slack is 1.93 ns (setup, slow corner) and 0.12 ns
 (hold, fast corner) with a 5% derate, routed with no violation.
@@ -284,19 +296,19 @@ Curves
 .. figure:: tuning.png
 
    Frequency against VTUNE at the three corners, each corner at both supply
-   ends (tuning bench, extracted core).
+   ends (tuning bench, extracted core, CI run of 73dad1a).
 
 .. figure:: top_tt.png
 
    Start-up envelope from EN at tt: tank and LO, hold released at 10 ns (top
-   bench, extracted core).
+   bench, extracted core, CI run of 73dad1a).
 
 .. figure:: phase_noise.png
 
    Phase-noise estimate against offset at the three corners with each term:
    Leeson's of the tank and pair, VCT, VBIAS, the gate resistors and the
    varactor-node resistors on both sides, and the pair's flicker noise (model
-   bench, CI run of a0e9517).
+   bench, CI run of 73dad1a).
 
 .. figure:: detector.png
 
@@ -378,10 +390,10 @@ Open rows
 
 signoff/pending lists what is open, with its figure:
 
-- Pushing is 192 MHz/V at ss_cold against 150: the tuning bench reads the
+- Pushing is 191 MHz/V at ss_cold against 150: the tuning bench reads the
   frequency while VCT still recovers from the enable load step and the supply
   step, which the quieter varactor nodes now follow.
-- VBIAS is 1.2 mV from its final value 20 ns after a hold's release at ss_cold
+- VBIAS is 1.3 mV from its final value 20 ns after a hold's release at ss_cold
   against the own row's 1 mV.
 - The detector misses 15% at ff, 85 C, VDD 0.85 V and VDDD 1.32 V (15.7%), a
   crossing of the specification's ranges.

@@ -251,6 +251,22 @@ fault was then retired (README, planted faults), and the CI run of b013d26
 took 33 min 49 s and 195 CPU minutes, just under the limit and over the plan's
 30 minute aim; a machine of 2 cores would take about 98 minutes of the 120.
 
+The class_b bench adds two 100 ns whole-circuit runs (about 216 s each at 2 ps,
+alone on the machine). The first CI run with it (2d332cf) took 40 min 35 s and
+229 CPU minutes, so the whole-circuit benches that ran at 1 ps steps (tuning,
+sensitivity, top and the amplitude bench) now run at 2 ps. Against 1 ps steps
+2 ps read the frequency about 0.4% and the amplitude 0.6 to 1% low (tuning at
+tt: top of the range 10.380 against 10.423 GHz, lowest amplitude 0.277 against
+0.280 V; amplitude bench at tt: 0.3203 against 0.3223 V), the VCT sensitivity
+60.0 against 55.6 MHz/V at tt and the settling 28.9 against 28.7 ns at ff_hot;
+the core_tune bench keeps 1 ps for the top of the tune range. The CI run of
+73dad1a (.ci/run on a clean clone with an empty HOME, 8 cores) took 32 min 16 s
+and 180 CPU minutes (10711 s user, 63 s system), under the 200 CPU minute limit
+and just over the 30 minute aim; a machine of 2 cores would take about 90
+minutes of the 120. Per bench in that run (each run's wall time under the full
+load, summed, in minutes): testmode 51, tuning 29, amplitude 22, sensitivity
+17, model 15, top 11, class_b 9; the planted faults took 494 s of wall time.
+
 Simulator notes
 ---------------
 
@@ -263,6 +279,9 @@ Simulator notes
   the first 10 ps. An .ic of 1 mV on the tank nodes would also start the
   inductor with 0.4 mA (the operating point forces the voltage across its
   series resistance), a disturbance about ten times larger.
+- ``signoff sim`` runs a bench with the ``at`` of the row that names it, and
+  ``--at`` replaces only the keys it gives: a class_b run at -20 C needs
+  ``--at temp=-20`` too, or it runs at the row's 85 C.
 - The kit's sg13_hv_svaricap has a substrate diode with a junction potential
   of 0.1 V, which the temperature update drives negative above about 55 C;
   every transient then stops at its first time point. The diode hangs between
@@ -873,9 +892,10 @@ Rail in revision 3
 ~~~~~~~~~~~~~~~~~~
 
 The "Rail" section above is revision 2's rail. In revision 3 the feed-forward is
-28 uA (1.4 mA through the pass device at tt, from 44 uA and 2.2 mA), enabled by
-ENR, and the integrator cap is 20 um square (0.4 pF), which moves the zero from
-about 18 to 27 MHz. With the varactor nodes on 2 kohm the frequency follows
+26 uA (1.3 mA through the pass device at tt, from 44 uA and 2.2 mA), enabled by
+ENR, and the integrator cap is 20.5 um square (0.4 pF), which moves the zero
+from about 18 to 26 MHz (both set with VREF's rework, "VREF against VDDD,
+process and temperature" below). With the varactor nodes on 2 kohm the frequency follows
 VCT's own movement high-passed at about 8 ns (about 1.6 / 1.7 / 0.7 MHz per mV
 at tt / ss_cold / ff_hot, from repeated one-point tuning runs), so the tuning
 bench's pushing figure reads VCT still moving after the enable load step and
@@ -917,6 +937,200 @@ ss_cold, but 42.3 degrees). With VREF 6% up the margin at ff_hot is
 45.0 degrees (CI run of a0e9517), just inside the 45 of the row: the zero cannot move
 further without a pole moved first. Pushing stays open at ss_cold
 (signoff/pending); the slow recovery after EN is the design review's DR25.
+
+VREF against VDDD, process and temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The class-B amplitude follows VCT, which the rail holds at VREF, and the VCT it
+needs hardly depends on process but rises steeply when hot. With VREF forced
+from a source on the whole circuit (extracted core), VDD 0.85 V, VDDD 1.08 V
+and VTUNE 0.1 V, read 80 to 100 ns after EN as the lower tank node's cycle
+maximum less its mean (runs: char vref_need.sp with EXTRACTED=1 at each
+corner, cells of 2d332cf):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - amplitude at VREF 0.40 V (V)
+     - at VREF 0.44 V (V)
+     - VREF for 0.25 V (V)
+   * - tt, 27 C
+     - 0.271
+     - 0.315
+     - 0.380
+   * - tt, 85 C
+     - 0.227
+     - 0.274
+     - 0.420
+   * - ff, bcs, 85 C
+     - 0.221
+     - 0.268
+     - 0.425
+   * - ss, wcs, 85 C
+     - 0.241
+     - 0.285
+     - 0.408
+   * - ff, bcs, -20 C
+     - 0.281
+     - 0.324
+     - 0.371
+   * - ss, wcs, -20 C
+     - 0.295
+     - 0.338
+     - 0.358
+
+VREF is the rail's only reference, so it must not follow VDDD, and each
+millivolt of its spread over process and temperature moves the amplitude by
+about 1.1 mV. It used to be one and a half units of the reference current in a
+like rppd, so it copied the unit's spread: 5% over VDDD 1.08 to 1.32 V (the
+unit's NMOS and its PMOS mirrors saw VDDD across them), 4.6% low at ff and only
+3% higher at 85 C than at 27 C. At ff, 85 C and VDDD 1.08 V it gave 0.393 V and
+an amplitude of 0.216 V. VREF now has a V-to-I of its own (cells/bias.spice).
+The reference's PMOS level rb less the VGS of an NMOS 0.5 um long (xq1), whose
+process shift is close to the PMOS's, drives a current through rppd and rsil,
+and a 1:6 mirror of it into rppd gives VREF. The rsil, a fifth of that
+resistance, has a positive temperature coefficient and takes back part of the
+rise when hot. Self-cascodes (a wide upper device on the same gate) hold the
+drain voltage of the unit's NMOS, of the mirror that feeds rb and of the VREF
+mirrors, so that none follows VDDD. The branch draws 0.9 uA and VREF 5.2 uA,
+against 6 uA before. VREF of the bias block alone (runs: char
+reference.sp at each corner with VDDD 1.2 V, cells of 2d13ea8 and of 2d332cf;
+the VDDD column is the change from 1.08 to 1.32 V at tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - VREF (V)
+     - tt 27 C
+     - tt 85 C
+     - tt -20 C
+     - ff 85 C
+     - ff -20 C
+     - ss 85 C
+     - ss -20 C
+     - VDDD
+   * - cells of 2d13ea8
+     - 0.411
+     - 0.423
+     - 0.395
+     - 0.404
+     - 0.377
+     - 0.434
+     - 0.404
+     - +5.2%
+   * - cells of 2d332cf
+     - 0.415
+     - 0.440
+     - 0.386
+     - 0.438
+     - 0.386
+     - 0.430
+     - 0.375
+     - +0.9%
+
+VCT at tt, 27 C is 1% higher than before, which the power row holds (3.91 mW;
+standby 0.148 mW; CI run of 73dad1a). The self-cascodes moved the unit's current a little at
+the corners, which lowers VBIAS by 3.9 mV at ff, 85 C (same runs). VBIAS itself
+now falls 3.8 mV from VDDD 1.08 to 1.32 V at tt (6.8 mV at ss, -20 C), as the
+replica's drain switches, driven from VDDD, drop less; the unit's own rise with
+VDDD used to hide this. At ff, 85 C the class-B amplitude now moves from 0.257 to
+0.264 V between VDDD 1.08 and 1.32 V, against 0.216 to 0.250 V before (class_b
+bench below).
+
+Two further changes keep other rows. The new branch only conducts near the end
+of the VDDD ramp, and VREF's 4 pF filter cap, bypassed onto VREF's rppd at
+power-up, charged with R4 C of 0.3 to 0.4 us, so the startup row read 2256 ns
+at ss_cold. The filter is now 1.1 Mohm and 2 pF (the same 70 kHz), and startup
+reads 1750 / 1702 ns at ss_cold with EN low / high (CI run of 73dad1a). The
+higher VCT at ff_hot also draws more of the class-B current through the rail's loop and took
+the class-B margin to 44.2 degrees. A slower integrator alone (cap 20 to
+20.5 um square, zero about 26 MHz) gave 50.7 / 46.8 / 45.9 degrees at tt /
+ss_cold / ff_hot (signoff sim rail), but the tuning bench's pushing figure at
+tt, which reads VCT's recovery after EN, rose from 135 to 150 MHz/V at VTUNE
+0.45 V (hand runs of the tuning deck at that one tune point). With 7% less
+feed-forward as well (28 to 26 uA, 1.3 mA through the pass device at tt) the
+same runs read 142.5 MHz/V. In the CI run of 73dad1a, with the whole-circuit
+benches at 2 ps steps, the margins are 50.0 / 46.0 / 45.4 degrees at tt /
+ss_cold / ff_hot, pushing reads 141.8 MHz/V at tt and settling 28.9 ns at
+ff_hot against 30. The VREF branch's own noise raises the model's VCT term at
+tt from -119.2 to -117.8 dBc/Hz (-115.4 and -119.8 at ss_cold and ff_hot); the
+total is -102.4 / -101.5 / -102.7 dBc/Hz, as before within 0.3 dB.
+
+The lowest class-B amplitude at 85 C with VDDD 1.08 V, the own row
+amplitude_low_hot_low_vddd, and the same bench at the crossings (signoff sim
+class_b at each case, VTUNE 0.1 V, cells of 2d332cf):
+
+.. list-table::
+   :header-rows: 1
+
+   * - case, VDD 0.85 V unless given
+     - VDDD (V)
+     - VTUNE (V)
+     - VCT (V)
+     - class B (V)
+     - cells of 2d13ea8 (V)
+   * - ff, bcs, 85 C
+     - 1.08
+     - 0.1
+     - 0.433
+     - 0.257
+     - 0.216
+   * - tt, 85 C
+     - 1.08
+     - 0.1
+     - 0.435
+     - 0.266
+     - 0.239
+   * - ss, wcs, 85 C
+     - 1.08
+     - 0.1
+     - 0.424
+     - 0.266
+     -
+   * - ff, bcs, -20 C
+     - 1.08
+     - 0.1
+     - 0.382
+     - 0.260
+     -
+   * - ss, wcs, -20 C
+     - 1.08
+     - 0.1
+     - 0.370
+     - 0.263
+     -
+   * - ff, bcs, 85 C
+     - 1.32
+     - 0.1
+     - 0.438
+     - 0.264
+     - 0.250
+   * - tt, 27 C
+     - 1.2
+     - 0.1
+     - 0.413
+     - 0.278
+     -
+   * - ff, bcs, 85 C
+     - 1.08
+     - 0.45 / 0.8
+     - 0.433
+     - 0.289 / 0.311
+     -
+   * - ss, wcs, -20 C, VDD 0.95 V
+     - 1.32
+     - 0.8
+     - 0.374
+     - 0.297
+     -
+
+The bench on the cells of 2d13ea8 (a copy of the project with that commit's
+bias and rail cells) fails the row at both of its corners, 0.216 V at ff and
+0.239 V at tt. The bottom of the tune range is the lowest, and the highest
+class-B amplitude found is 0.297 V. ``make crossings`` now holds the class_b
+bench and a corner at ff, 85 C, VDD 0.85 V and VDDD 1.08 V; it was not run
+again as a whole on these cells, only the cases above.
 
 Test mode
 ---------
@@ -1166,3 +1380,54 @@ Revision 3:
    * - CI at 210 CPU minutes, over the 200 of the plan
      - two model faults (three model runs each) and the sensitivity bench
      - the reference filter fault, no longer aimed at a dominant term, retired
+
+After revision 3 (VREF against VDDD, process and temperature):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - class B 0.216 V at ff, 85 C, VDDD 1.08 V, VTUNE 0.1 V (0.239 V at tt,
+       85 C), read with VCT settled
+     - VREF followed VDDD (5% over its range) and ran 4.6% low at ff; no
+       corner or bench paired 85 C with VDDD 1.08 V, and the tuning bench's
+       amplitude window sits in VCT's recovery
+     - VREF from its own V-to-I with self-cascodes; class_b bench and own row
+       amplitude_low_hot_low_vddd at tt and ff_hot
+   * - VREF made independent of VDDD alone (trial, from the forced-VREF runs)
+     - VREF at ff, 85 C stays near 0.404 V, the amplitude needs 0.425 V
+     - not kept
+   * - VREF branch with an NMOS of 8 um / 0.6 um (trial): 0.250 V at ff,
+       -20 C and 0.252 V at ff, 85 C
+     - the NMOS's process shift short of the PMOS level's
+     - 0.5 um
+   * - then 0.250 V at ff, -20 C against 0.269 V at ff, 85 C, and the rail's
+       margin 44.2 degrees at ff_hot
+     - VREF rose 9% from 27 to 85 C, more than the amplitude needs
+     - a fifth of the branch's resistor in rsil
+   * - startup 1960 ns at tt and 2256 ns at ss_cold
+     - the branch conducts only near the end of the VDDD ramp, and R4 at 4 uA
+       charged the 4 pF filter cap, bypassed onto it at power-up, with 0.44 us
+     - 5.2 uA into R4, filter 1.1 Mohm and 2 pF: 1707 / 1758 ns at ss_cold
+   * - reference filter drawn as 2.2 Mohm for 1.1
+     - rhigh's l is one segment; the body is (b + 1) times l
+     - l = 92 um with b = 3
+   * - rail margin 44.2 degrees at ff_hot with the new VCT
+     - VCT 0.44 V draws more of the class-B current through the loop
+     - integrator cap 20.5 um and 7% less feed-forward: 45.4 degrees, the
+       slower loop alone read 150 MHz/V of pushing at tt
+   * - model bench failed at ss_cold in CI: a 'coupling' row not a number
+     - ngspice's gmin-stepping note, unbuffered on stderr, landed inside an
+       echo line still in stdout's buffer
+     - the model keeps stderr in a file of its own and scans both for errors
+   * - testmode's operating point failed at ss_cold in CI (gmin and source
+       stepping, trouble at a svaricap well diode)
+     - the two-part whole circuit sits at the edge of convergence there; the
+       bias and rail of 2d13ea8 fail the same deck too (hand run)
+     - rshunt of 1 Tohm in the testmode deck
+   * - CI at 229 CPU minutes with the class_b bench
+     - every whole-circuit bench at 1 ps steps
+     - tuning, sensitivity, top, amplitude and class_b at 2 ps

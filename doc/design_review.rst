@@ -3,8 +3,8 @@ Design review table
 
 Findings of the plan review ("saddle_tank design review of the plan"), of the
 second review, of the review of revision 2 (the regulated centre tap) and of
-the review of the built revision 2 and of revision 3, with
-the case that fails, the fix taken and the test or run that covers it. "Built" means the test exists and runs in CI.
+the review of the built revision 2 and of revision 3, and of a later finding,
+with the case that fails, the fix taken and the test or run that covers it. "Built" means the test exists and runs in CI.
 
 Plan review
 -----------
@@ -259,3 +259,21 @@ Review of the built revision 2 and of revision 3
        resistor noise at the corner's R and T
      - model bench, each term at every corner, the rhigh noise checked against
        4kTR at each geometry (built)
+
+After revision 3
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 30 24
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - DR28
+     - serious
+     - ff, 85 C, VDDD 1.08 V, VTUNE 0.1 V: class B 0.216 V; VREF followed VDDD and process
+     - VREF from its own process-flat V-to-I, self-cascoded
+     - class_b bench, amplitude_low_hot_low_vddd row (built)

@@ -45,51 +45,52 @@ Ports beside the architecture's lists: the bias block has VDDD (its reference an
 
 ## Results
 
-Figures from the CI run of a0e9517 (`.ci/run` on a clean clone, 2026-12-25; `signoff run signoff/saddle_tank.toml`, table in build/signoff/saddle_tank/spec/table.md). The core in every whole-circuit and core bench is the drawn core's own extracted netlist (build/extracted/core.spice, devices as drawn and Magic's wiring capacitance); signoff's report calls it the schematic because its own pex refuses that netlist (signoff/pending). The other blocks are schematic. Phase noise, loaded Q and start-up margin come from the model and are estimates. The limits are the specification's; rows marked "own" are the project's own.
+Figures from the CI run of 73dad1a (`.ci/run` on a clean clone with an empty HOME, 2026-12-26; `signoff run signoff/saddle_tank.toml`, table in build/signoff/saddle_tank/spec/table.md). The core in every whole-circuit and core bench is the drawn core's own extracted netlist (build/extracted/core.spice, devices as drawn and Magic's wiring capacitance); signoff's report calls it the schematic because its own pex refuses that netlist (signoff/pending). The other blocks are schematic. Phase noise, loaded Q and start-up margin come from the model and are estimates. The limits are the specification's; rows marked "own" are the project's own.
 
 | row | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | function_typical | LO swing, V diff peak | >= 0.3 | 0.470 | | | met |
-| function_corners | LO swing, V diff peak | >= 0.3 | 0.470 | 0.398 | 0.477 | met |
-| settling | ns from EN | <= 30 | 16.2 | 17.6 | 28.2 | met |
-| amplitude_low | V single-ended | >= 0.25 | 0.277 | 0.282 | 0.254 | met |
-| amplitude_high | V single-ended | <= 0.40 | 0.326 | 0.324 | 0.305 | met |
-| tune_bottom | GHz | <= 9.8 | 9.596 | 9.541 | 9.660 | met |
-| tune_top | GHz | >= 10.2 | 10.423 | 10.361 | 10.491 | met |
-| pushing | MHz/V | <= 150 | 127.4 | 192.4 | 28.7 | missed at ss_cold, open |
-| pushing_stretch | MHz/V | <= 75 (stretch) | 127.4 | 192.4 | 28.7 | missed at tt and ss_cold |
-| power | mW, all supplies | <= 4 (tt) | 3.89 | | | met |
+| function_corners | LO swing, V diff peak | >= 0.3 | 0.470 | 0.378 | 0.495 | met |
+| settling | ns from EN | <= 30 | 16.3 | 16.8 | 28.9 | met |
+| amplitude_low | V single-ended | >= 0.25 | 0.277 | 0.263 | 0.264 | met |
+| amplitude_high | V single-ended | <= 0.40 | 0.326 | 0.303 | 0.322 | met |
+| tune_bottom | GHz | <= 9.8 | 9.563 | 9.501 | 9.632 | met |
+| tune_top | GHz | >= 10.2 | 10.380 | 10.313 | 10.454 | met |
+| pushing | MHz/V | <= 150 | 141.8 | 191.0 | 28.7 | missed at ss_cold, open |
+| pushing_stretch | MHz/V | <= 75 (stretch) | 141.8 | 191.0 | 28.7 | missed at tt and ss_cold |
+| power | mW, all supplies | <= 4 (tt) | 3.91 | | | met |
 | detector_tracking | %, worst of 10 samples | <= 15 | 7.7 | 6.8 | 9.5 | met |
-| phase_noise | dBc/Hz at 1 MHz, model estimate | <= -98 | -102.4 | -101.6 | -102.4 | met |
-| phase_noise_stretch | dBc/Hz | <= -104 (stretch) | -102.4 | -101.6 | -102.4 | missed |
-| model_agreement | %, model against transient | <= 10 | 5.3 | 5.1 | 4.7 | met |
-| rail_stability | deg, worst of three loads | >= 45 | 49.8 | 45.8 | 45.0 | met |
-| startup | ns, EN low / high | <= 2000 | 1458 / 1483 | 1803 / 1782 | 1165 / 1276 | met |
+| phase_noise | dBc/Hz at 1 MHz, model estimate | <= -98 | -102.4 | -101.5 | -102.7 | met |
+| phase_noise_stretch | dBc/Hz | <= -104 (stretch) | -102.4 | -101.5 | -102.7 | missed |
+| model_agreement | %, model against transient | <= 10 | 5.3 | 5.0 | 4.9 | met |
+| rail_stability | deg, worst of three loads | >= 45 | 50.0 | 46.0 | 45.4 | met |
+| startup | ns, EN low / high | <= 2000 | 1379 / 1392 | 1750 / 1702 | 1114 / 1176 | met |
 | test_mode | wrong or missing bits | 0 | 0 | 0 | 0 | met |
 | sequencer_bench | failed checks | 0 | 0 (333 checks) | | | met |
 | sequencer_setup, sequencer_hold | ns, slow / fast corner, 5% derate | >= 0 | 1.929 / 0.123 | | | met |
 | sequencer_routing | violations | 0 | 0 | | | met |
 | core_tune_top (core configuration) | GHz | >= 10.2 | | | | open: tool, see the stand-in below |
-| core_tune_top_extracted (own stand-in) | GHz | >= 10.2 | 10.428 | 10.380 | 10.486 | met |
-| amplitude_mismatch (own) | V, 10 samples at tt | 0.25 to 0.40 | 0.290 to 0.339 | | | met |
-| lo_swing_ff_low_vdd (own) | V at VDD 0.85 V | >= 0.3 | | | 0.461 | met |
-| rail_rejection (own) | dB at 1 MHz | >= 30 | 43.0 | 41.6 | 42.3 | met |
-| standby_power (own) | mW, EN low | <= 0.15 (tt) | 0.149 | | | met |
+| core_tune_top_extracted (own stand-in) | GHz | >= 10.2 | 10.429 | 10.379 | 10.492 | met |
+| amplitude_low_hot_low_vddd (own) | V single-ended, VTUNE 0.1 V, 85 C, VDDD 1.08 V, VCT settled | >= 0.25 | 0.266 | | 0.258 | met |
+| amplitude_mismatch (own) | V, 10 samples at tt | 0.25 to 0.40 | 0.302 to 0.332 | | | met |
+| lo_swing_ff_low_vdd (own) | V at VDD 0.85 V | >= 0.3 | | | 0.477 | met |
+| rail_rejection (own) | dB at 1 MHz | >= 30 | 43.0 | 41.8 | 42.8 | met |
+| standby_power (own) | mW, EN low | <= 0.15 (tt) | 0.148 | | | met |
 | standby_amplitude (own) | mV, tank 30 to 40 ns after a 1 mV kick, EN low | < 1 | 0.000 | 0.000 | 0.000 | met |
-| vct_sensitivity (own) | MHz/V, 50 to 60 ns after a 30 mV VCT step | -100 to 100 | 56 | 24 | 79 | met |
-| vbias_noise (own) | nV/rtHz at 1 MHz | <= 4.5 | 2.40 | 3.85 | 2.68 | met |
-| powerup (own) | us, every bias within 1%, EN low / high | <= 10 | 2.20 / 2.20 | 2.83 / 3.04 | 1.84 / 3.40 | met |
-| bias_hold (own) | mV, VBIAS from 20 ns after release | <= 1 | 0.60 | 1.22 | 0.67 | missed at ss_cold, open |
-| bias_hold_ready (own) | ns | <= 3 | 1.98 | 2.95 | 1.42 | met |
+| vct_sensitivity (own) | MHz/V, 50 to 60 ns after a 30 mV VCT step | -100 to 100 | 60 | 30 | 88 | met |
+| vbias_noise (own) | nV/rtHz at 1 MHz | <= 4.5 | 2.42 | 3.81 | 2.77 | met |
+| powerup (own) | us, every bias within 1%, EN low / high | <= 10 | 2.26 / 2.26 | 2.84 / 3.04 | 1.99 / 1.98 | met |
+| bias_hold (own) | mV, VBIAS from 20 ns after release | <= 1 | 0.57 | 1.26 | 0.85 | missed at ss_cold, open |
+| bias_hold_ready (own) | ns | <= 3 | 1.99 | 2.89 | 1.46 | met |
 | buffer_lo_swing (own) | V at 0.25 V per side | >= 0.3 | 0.392 | 0.346 | 0.413 | met |
 | buffer_current (own) | mA | <= 0.72 | 0.512 | 0.414 | 0.593 | met |
 | detector_tracking_ff_low_vdd (own) | % at VDD 0.85 V | <= 15 | | | 15.7 | missed (crossing case) |
 | comparator_decisions, comparator_mismatch (own) | wrong decisions | 0 | 0 (and 10 samples) | 0 | 0 | met |
 | core_lu_b, core_wide_space (own) | violations on the drawn core | 0 | 0, 0 | | | met |
 
-Phase-noise terms of the model at 1 MHz (dBc/Hz, tt / ss_cold / ff_hot, same run): Leeson -106.5 / -107.0 / -105.4, VCT -119.2 / -115.3 / -120.1, VBIAS -114.9 / -110.1 / -114.7, gate resistors -108.7 / -107.3 / -110.4, varactor-node resistors -108.8 / -108.5 / -109.8, pair flicker -114.6 / -114.5 / -114.7.
+Phase-noise terms of the model at 1 MHz (dBc/Hz, tt / ss_cold / ff_hot, same run): Leeson -106.5 / -106.7 / -105.9, VCT -117.8 / -115.4 / -119.8, VBIAS -114.9 / -110.2 / -114.2, gate resistors -108.7 / -107.3 / -110.2, varactor-node resistors -108.8 / -108.5 / -109.8, pair flicker -114.6 / -114.5 / -114.6.
 
-Planted faults, each caught in the same run: the buffer coupling slip (circuit, function_typical 0.087 V), the sequencer's synchronous reset (logic, 95 failed checks) and the VBIAS filter's bypass left on in class B (circuit aimed at the model: phase_noise -93.3 to -90.8 dBc/Hz at the three corners). The reference filter slip, aimed at phase noise while VCT was its largest term, failed the row at two corners only once the varactor nodes were held (-99.0 dBc/Hz at tt, -93.6 at ss_cold) and was retired for its three model runs of CPU time. The drawn core (`signoff run signoff/core.toml`): DRC clean with the kit's decks, LVS matched, the planted layout fault caught by LVS; 108.4 by 92.8 um. Other figures of the CI run: mid-tune frequency 10.07 GHz at tt, VCT 0.410 V at tt in class B, release amplitude 0.24 V differential at tt and 0.009 V at ss_cold (class B grows from it within the settling row), peak drain voltage of the pair 0.76 V (ff_hot), loaded Q 6.8 to 7.1 and start-up margin 4.7 to 5.4 dB (model). The operating-point characterisation, the rail's loop, phase noise, the crossing runs and each design failure are in the Design notes.
+Planted faults, each caught in the same run: the buffer coupling slip (circuit, function_typical 0.087 V), the sequencer's synchronous reset (logic, 95 failed checks) and the VBIAS filter's bypass left on in class B (circuit aimed at the model: phase_noise -90.8 / -93.1 / -90.1 dBc/Hz at tt / ss_cold / ff_hot). The reference filter slip, aimed at phase noise while VCT was its largest term, failed the row at two corners only once the varactor nodes were held (-99.0 dBc/Hz at tt, -93.6 at ss_cold, CI run of a0e9517) and was retired for its three model runs of CPU time. The drawn core (`signoff run signoff/core.toml`): DRC clean with the kit's decks, LVS matched, the planted layout fault caught by LVS; 108.4 by 92.8 um. Other figures of the CI run: mid-tune frequency 10.04 GHz at tt, VCT 0.413 V at tt in class B, release amplitude 0.14 V differential at tt and 0.008 V at ss_cold (class B grows from it within the settling row), peak drain voltage of the pair 0.79 V (ff_hot), loaded Q 6.8 to 7.1 and start-up margin 4.6 to 5.5 dB (model). The whole-circuit benches run at 2 ps steps, which read frequencies about 0.4% and amplitudes 0.6 to 1% under 1 ps steps (Design notes, "CPU time at ss_cold"). The operating-point characterisation, the rail's loop, phase noise, the crossing runs and each design failure are in the Design notes.
 
 ![layout of the core](doc/core_layout.png)
 ![start-up at tt](doc/top_tt.png)
@@ -98,7 +99,7 @@ Planted faults, each caught in the same run: the buffer coupling slip (circuit, 
 
 doc/core_layout.png is generated by layout/plot.py (`make layout`), the others by doc/plots.py from the CI run's top, tuning, detector and model runs.
 
-CPU: the whole CI run of b013d26 (the circuits of a0e9517, one planted fault fewer) took 33 min 49 s on 8 cores and 195 CPU minutes, both configurations and the planted faults included, against a limit of 200 (Design notes, "CPU time at ss_cold").
+CPU: the whole CI run of 73dad1a took 32 min 16 s on 8 cores and 180 CPU minutes, both configurations and the planted faults included, against a limit of 200 (Design notes, "CPU time at ss_cold").
 
 ## Use
 
