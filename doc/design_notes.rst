@@ -944,8 +944,8 @@ VREF against VDDD, process and temperature
 The class-B amplitude follows VCT, which the rail holds at VREF, and the VCT it
 needs hardly depends on process but rises steeply when hot. With VREF forced
 from a source on the whole circuit (extracted core), VDD 0.85 V, VDDD 1.08 V
-and VTUNE 0.1 V, read 80 to 100 ns after EN as the lower tank node's cycle
-maximum less its mean (runs: char vref_need.sp with EXTRACTED=1 at each
+and VTUNE 0.1 V, read 80 to 100 ns after EN as the lower tank node's largest
+excursion above its mean (runs: char vref_need.sp with EXTRACTED=1 at each
 corner, cells of 2d332cf):
 
 .. list-table::
