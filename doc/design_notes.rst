@@ -263,7 +263,10 @@ the core_tune bench keeps 1 ps for the top of the tune range. The CI run of
 73dad1a (.ci/run on a clean clone with an empty HOME, 8 cores) took 32 min 16 s
 and 180 CPU minutes (10711 s user, 63 s system), under the 200 CPU minute limit
 and just over the 30 minute aim; a machine of 2 cores would take about 90
-minutes of the 120. Per bench in that run (each run's wall time under the full
+minutes of the 120. The same benches in the CI run of 5bc6d91 (documents only
+changed) took 34 min 9 s and 197 CPU minutes, so the CPU figure moves by about
+a tenth with the machine's load and the margin to 200 is thin: a new bench
+needs a cut elsewhere. Per bench in that run (each run's wall time under the full
 load, summed, in minutes): testmode 51, tuning 29, amplitude 22, sensitivity
 17, model 15, top 11, class_b 9; the planted faults took 494 s of wall time.
 
