@@ -38,9 +38,10 @@ def write_deck(run, name, values, out=None):
 def start(run, name, values, out=None):
     """Write a deck from its template (under the name out, if given) and start ngspice on it in the run folder."""
     deck = write_deck(run, name, values, out)
-    log = open(os.path.join(run, os.path.basename(deck).replace(".sp", ".log")), "w")
+    stem = os.path.join(run, os.path.splitext(os.path.basename(deck))[0])
+    log = open(stem + ".log", "w")
     # stderr apart: its notes arrive unbuffered and would split the buffered echo lines
-    notes = open(log.name.replace(".log", ".err"), "w")
+    notes = open(stem + ".err", "w")
     process = subprocess.Popen(["ngspice", "-b", deck], cwd=run, stdout=log, stderr=notes, text=True)
     return process, (log, notes)
 
