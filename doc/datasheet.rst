@@ -118,9 +118,13 @@ so the tank rests at VCT and does not start (the pair's loop gain at VBIAS is
 1.2). EN rises with HOLD high: the hold switches take both gates to VHOLD and
 the pair grows from its own disturbance. HOLD falls 10 ns later and the gates
 fall to VBIAS through their gate RC, fed from the unfiltered replica for a few
-tens of ns and then from the filter; the amplitude settles to its class-B value
-within 30 ns of EN. HOLD must not stay high for more than 1 us, because the hold
-swing is larger than the class-B swing.
+tens of ns and then from the filter; the amplitude reaches 90% of its class-B
+value within 30 ns of EN. It can overshoot first, and after a re-enable from a
+short standby, or under mismatch, it takes longer than 30 ns to settle within
+10%. Under mismatch the class-B amplitude and frequency then drift for tens of
+microseconds, while the VBIAS filter moves from the standby replica's level to
+the enabled replica's. HOLD must not stay high for more than 1 us, because the
+hold swing is larger than the class-B swing.
 
 VCT follows VREF, which the bias block holds within 1% over the VDDD range and
 which rises from about 0.41 V at 27 C to 0.44 V at 85 C, because the class-B
@@ -157,7 +161,7 @@ extracted core); "model" means the open-loop model, an estimate.
      - 0.378
      - 0.495
      - extracted
-   * - settling from EN, within 10% (ns)
+   * - settling from EN, within 10%, first enable, no mismatch (ns)
      - <= 30
      - 16.3
      - 16.8

@@ -277,3 +277,10 @@ After revision 3
      - ff, 85 C, VDDD 1.08 V, VTUNE 0.1 V: class B 0.216 V; VREF followed VDDD and process
      - VREF from its own process-flat V-to-I, self-cascoded
      - class_b bench, amplitude_low_hot_low_vddd row (built)
+   * - DR29
+     - moderate
+     - after a re-enable from a short standby, or under mismatch, the
+       amplitude takes longer than 30 ns of EN to settle within 10%
+     - the datasheet claims the 90% reach within 30 ns; 10% for a first
+       enable without mismatch
+     - not run here

@@ -51,7 +51,7 @@ Figures from the CI run of 73dad1a (`.ci/run` on a clean clone with an empty HOM
 |---|---|---|---|---|---|---|
 | function_typical | LO swing, V diff peak | >= 0.3 | 0.470 | | | met |
 | function_corners | LO swing, V diff peak | >= 0.3 | 0.470 | 0.378 | 0.495 | met |
-| settling | ns from EN | <= 30 | 16.3 | 16.8 | 28.9 | met |
+| settling | ns from EN, within 10%, first enable, no mismatch | <= 30 | 16.3 | 16.8 | 28.9 | met |
 | amplitude_low | V single-ended | >= 0.25 | 0.277 | 0.263 | 0.264 | met |
 | amplitude_high | V single-ended | <= 0.40 | 0.326 | 0.303 | 0.322 | met |
 | tune_bottom | GHz | <= 9.8 | 9.563 | 9.501 | 9.632 | met |
