@@ -14,11 +14,10 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from saddle_tank.measure import envelope  # noqa: E402
-from saddle_tank.post import TUNE_FILES, WINDOWS, tune_point  # noqa: E402
+from saddle_tank.post import SUPPLIES, TUNES, tune_point  # noqa: E402
 from saddle_tank.waves import read_wrdata  # noqa: E402
 
 OUT = os.path.dirname(os.path.abspath(__file__))
-TUNES = (0.1, 0.45, 0.8)
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLORS = ("tab:blue", "tab:orange", "tab:red")
 DETECTOR_STEPS = ("d1", "d2", "d3", "d4", "d5", "d6", "d7")
@@ -53,10 +52,9 @@ def tuning_plot(spec):
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
     for corner, color in zip(CORNERS, COLORS):
         run = os.path.join(spec, "tuning", corner)
-        points = [tune_point(run, name) for name in TUNE_FILES]
-        for supply, style in zip(WINDOWS, ("-", "--")):
-            ax.plot(TUNES, [p[supply][0] * 1e-9 for p in points], "o" + style, color=color, ms=3,
-                    label=f"{corner}, VDD {supply} V")
+        for supply, style in zip(SUPPLIES, ("-", "--")):
+            ax.plot(TUNES, [tune_point(run, supply, v)[0] * 1e-9 for v in TUNES], "o" + style, color=color,
+                    ms=3, label=f"{corner}, VDD {supply} V")
     ax.axhspan(9.8, 10.2, color="0.9", label="required band")
     ax.set_xlabel("VTUNE (V)")
     ax.set_ylabel("frequency (GHz)")

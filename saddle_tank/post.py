@@ -12,9 +12,10 @@ RELEASE = 10e-9
 SPAN = 8e-9
 RELEASE_SPAN = 0.2e-9
 HALF_CYCLES = 40
-TUNE_STOP = 70e-9
-TUNE_FILES = ("tune_1.dat", "tune_2.dat", "tune_3.dat")
-WINDOWS = {0.85: (32e-9, 40e-9), 0.95: (62e-9, 70e-9)}
+TUNE_STOP = 60e-9
+SUPPLIES = (0.85, 0.95)
+TUNES = (0.1, 0.45, 0.8)
+TUNE_WINDOW = (52e-9, 60e-9)
 VDD_TOL = 5e-3
 STEP_TOL = 1e-12
 STEADY = 0.8
@@ -64,48 +65,62 @@ def top(run):
     }
 
 
-def tune_point(run, name):
-    """Frequency and both sides' amplitudes in each supply window of one tune file."""
+def tune_point(run, supply, tune):
+    """Frequency, its drift from the first to the second half of the window and both sides'
+    amplitudes of one tune point held at one supply end."""
+    name = f"tune_{supply}_{tune}.dat"
     t, tankp, tankn, vdd = load(run, name, 4, TUNE_STOP)
-    result = {}
-    for supply, (a, b) in WINDOWS.items():
-        w = (t >= a) & (t <= b)
-        if np.max(np.abs(vdd[w] - supply)) > VDD_TOL:
-            raise MeasureError(f"{name}: vdd in {a * 1e9:.0f} to {b * 1e9:.0f} ns is not {supply} V")
-        _, peaks = envelope(t[w], (tankp - tankn)[w])
-        if peaks.size == 0 or peaks.min() < STEADY * peaks.mean():
-            raise MeasureError(f"{name} at {supply} V: envelope not steady, no class-B frequency")
-        edges = cycle_edges(t[w], (tankp - tankn)[w])
-        need(edges, HALF_CYCLES, f"{name} at {supply} V")
-        sides = side_amplitude(t[w], tankp[w], edges), side_amplitude(t[w], tankn[w], edges)
-        result[supply] = frequency(edges), sides
-        print(f"{name} at {supply} V: {result[supply][0] * 1e-9:.6f} GHz, "
-              f"sides {max(sides):.4f} and {min(sides):.4f} V", file=sys.stderr)
-    return result
+    a, b = TUNE_WINDOW
+    w = (t >= a) & (t <= b)
+    if np.max(np.abs(vdd[w] - supply)) > VDD_TOL:
+        raise MeasureError(f"{name}: vdd in {a * 1e9:.0f} to {b * 1e9:.0f} ns is not {supply} V")
+    tank = tankp - tankn
+    _, peaks = envelope(t[w], tank[w])
+    if peaks.size == 0 or peaks.min() < STEADY * peaks.mean():
+        raise MeasureError(f"{name}: envelope not steady, no class-B frequency")
+    edges = cycle_edges(t[w], tank[w])
+    need(edges, HALF_CYCLES, name)
+    sides = side_amplitude(t[w], tankp[w], edges), side_amplitude(t[w], tankn[w], edges)
+    halves = []
+    for lo, hi in ((a, (a + b) / 2), ((a + b) / 2, b)):
+        h = (t >= lo) & (t <= hi)
+        half_edges = cycle_edges(t[h], tank[h])
+        need(half_edges, HALF_CYCLES, f"{name}, half window")
+        halves.append(frequency(half_edges))
+    freq, drift = frequency(edges), halves[1] - halves[0]
+    print(f"{name}: {freq * 1e-9:.6f} GHz, drift {drift * 1e-6:+.2f} MHz over the window, "
+          f"sides {max(sides):.4f} and {min(sides):.4f} V", file=sys.stderr)
+    return freq, drift, sides
 
 
 def tuning(run):
-    """Figures of the tuning bench: tune range held at both supplies, pushing, amplitude range."""
-    points, errors = [], []
-    for name in TUNE_FILES:
-        try:
-            points.append(tune_point(run, name))
-        except MeasureError as err:
-            print(f"saddle_tank.post: {err}", file=sys.stderr)
-            errors.append(str(err))
+    """Figures of the tuning bench: tune range held at both supplies, pushing between the supply
+    ends in the same window after EN, amplitude range, and the largest frequency drift in the window."""
+    points, errors = {}, []
+    for supply in SUPPLIES:
+        for tune in TUNES:
+            try:
+                points[supply, tune] = tune_point(run, supply, tune)
+            except MeasureError as err:
+                print(f"saddle_tank.post: {err}", file=sys.stderr)
+                errors.append(str(err))
     if errors:
         raise MeasureError("; ".join(errors))
-    low, high = WINDOWS
-    bottoms = [min(p[s][0] for p in points) for s in WINDOWS]
-    tops = [max(p[s][0] for p in points) for s in WINDOWS]
-    pushing = max(abs(p[high][0] - p[low][0]) for p in points) / (high - low)
-    amps = [a for p in points for s in WINDOWS for a in p[s][1]]
+    low, high = SUPPLIES
+    bottoms = [min(points[s, v][0] for v in TUNES) for s in SUPPLIES]
+    tops = [max(points[s, v][0] for v in TUNES) for s in SUPPLIES]
+    pushes = [(points[high, v][0] - points[low, v][0]) / (high - low) for v in TUNES]
+    for v, push in zip(TUNES, pushes):
+        print(f"pushing at VTUNE {v} V: {push * 1e-6:+.1f} MHz/V", file=sys.stderr)
+    amps = [a for p in points.values() for a in p[2]]
+    drift = max((p[1] for p in points.values()), key=abs)
     return {
         "freq_min_ghz": max(bottoms) * 1e-9,
         "freq_max_ghz": min(tops) * 1e-9,
-        "pushing_mhz_per_v": pushing * 1e-6,
+        "pushing_mhz_per_v": max(abs(p) for p in pushes) * 1e-6,
         "amp_min_v": min(amps),
         "amp_max_v": max(amps),
+        "freq_drift_mhz": drift * 1e-6,
     }
 
 

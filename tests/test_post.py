@@ -119,20 +119,20 @@ def test_top_fails_on_short_run(tmp_path):
     assert failed("top", tmp_path)
 
 
-def tune_waves(rng, freqs, amps):
-    """A tune file: freqs (low, high supply) in Hz and amps ((p, n) low, (p, n) high) per side."""
-    t = grid([(0, 31e-9, 10e-12), (31e-9, 41e-9, 2e-12), (41e-9, 61e-9, 10e-12), (61e-9, 70e-9, 2e-12)], rng)
-    vdd = np.interp(t, [0, 40e-9, 41e-9, 70e-9], [0.85, 0.85, 0.95, 0.95])
-    late = t > 50e-9
-    phi = 2 * np.pi * (freqs[0] * np.minimum(t, 50e-9) + freqs[1] * np.maximum(t - 50e-9, 0))
-    ap = np.where(late, amps[1][0], amps[0][0])
-    an = np.where(late, amps[1][1], amps[0][1])
-    tankp = vdd + 0.004 + (ap - 0.01) * np.cos(phi) + 0.01 * np.cos(2 * phi) + rng.normal(0, 0.5e-3, t.size)
-    tankn = vdd - (an - 0.01) * np.cos(phi) + 0.01 * np.cos(2 * phi) + rng.normal(0, 0.5e-3, t.size)
+def tune_waves(rng, supply, freq, amps, drift=0.0):
+    """A tune file held at supply: freq in Hz, drifting by drift Hz per ns from 56 ns, amps (p, n)."""
+    t = grid([(0, 51e-9, 10e-12), (51e-9, 60e-9, 2e-12)], rng)
+    vdd = np.full(t.size, supply)
+    f = freq + drift * (t - 56e-9) * 1e9
+    phi = 2 * np.pi * np.cumsum(np.diff(t, prepend=0.0) * f)
+    tankp = vdd + 0.004 + (amps[0] - 0.01) * np.cos(phi) + 0.01 * np.cos(2 * phi) + rng.normal(0, 0.5e-3, t.size)
+    tankn = vdd - (amps[1] - 0.01) * np.cos(phi) + 0.01 * np.cos(2 * phi) + rng.normal(0, 0.5e-3, t.size)
     return t, tankp, tankn, vdd
 
 
 TUNE_NAMES = ["time", "v(tankp)", "v(tankn)", "v(vdd)"]
+SUPPLIES = (0.85, 0.95)
+TUNES = (0.1, 0.45, 0.8)
 # freqs in GHz per tune point (0.85 V, 0.95 V); amps in V per tune point ((p, n) at 0.85 V, (p, n) at 0.95 V)
 FALLING = {
     "freqs": [(10.50, 10.52), (10.00, 10.01), (9.60, 9.65)],
@@ -148,11 +148,16 @@ RISING = {
 }
 
 
-def tune_run(run, case, seed):
-    """Write the three tune files of a case into run."""
+def tune_name(supply, tune):
+    return f"tune_{supply}_{tune}.dat"
+
+
+def tune_run(run, case, seed, drift=0.0):
+    """Write the six tune files of a case into run."""
     rng = np.random.default_rng(seed)
-    for i, (f, a) in enumerate(zip(case["freqs"], case["amps"]), start=1):
-        write(run / f"tune_{i}.dat", TUNE_NAMES, tune_waves(rng, [g * 1e9 for g in f], a))
+    for tune, f, a in zip(TUNES, case["freqs"], case["amps"]):
+        for k, supply in enumerate(SUPPLIES):
+            write(run / tune_name(supply, tune), TUNE_NAMES, tune_waves(rng, supply, f[k] * 1e9, a[k], drift))
     return run
 
 
@@ -166,6 +171,14 @@ def test_tuning_figures(tmp_path, case):
     assert fig["pushing_mhz_per_v"] == pytest.approx(want["pushing_mhz_per_v"], abs=10)
     assert fig["amp_min_v"] == pytest.approx(want["amp_min_v"], abs=2e-3)
     assert fig["amp_max_v"] == pytest.approx(want["amp_max_v"], abs=2e-3)
+    assert abs(fig["freq_drift_mhz"]) < 1
+
+
+def test_tuning_prints_drift(tmp_path):
+    # 0.5 MHz per ns: the second half of the window reads 2 MHz above the first
+    code, fig, text = post("tuning", tune_run(tmp_path, FALLING, 25, drift=0.5e6))
+    assert code == 0, text
+    assert fig["freq_drift_mhz"] == pytest.approx(2, abs=0.3)
 
 
 @pytest.fixture
@@ -174,35 +187,43 @@ def good_tuning(tmp_path):
 
 
 def test_tuning_fails_on_missing_file(good_tuning):
-    (good_tuning / "tune_2.dat").unlink()
+    (good_tuning / tune_name(0.95, 0.45)).unlink()
     assert failed("tuning", good_tuning)
 
 
 def test_tuning_fails_on_garbled_line(good_tuning):
-    lines = (good_tuning / "tune_3.dat").read_text().splitlines()
+    name = good_tuning / tune_name(0.95, 0.8)
+    lines = name.read_text().splitlines()
     lines[500] = lines[500].replace("e-", "e-x", 1)
-    (good_tuning / "tune_3.dat").write_text("\n".join(lines) + "\n")
+    name.write_text("\n".join(lines) + "\n")
     assert failed("tuning", good_tuning)
 
 
 def test_tuning_fails_on_time_going_back(good_tuning):
-    lines = (good_tuning / "tune_1.dat").read_text().splitlines()
+    name = good_tuning / tune_name(0.85, 0.1)
+    lines = name.read_text().splitlines()
     lines[700], lines[701] = lines[701], lines[700]
-    (good_tuning / "tune_1.dat").write_text("\n".join(lines) + "\n")
+    name.write_text("\n".join(lines) + "\n")
     assert failed("tuning", good_tuning)
 
 
-def test_tuning_fails_on_wrong_supply(tmp_path):
-    t, tankp, tankn, vdd = tune_waves(np.random.default_rng(23), [10e9, 10e9], ((0.3, 0.3), (0.3, 0.3)))
-    for i in (1, 2, 3):
-        write(tmp_path / f"tune_{i}.dat", TUNE_NAMES, (t, tankp, tankn, vdd + 0.01 * (i == 2)))
-    assert failed("tuning", tmp_path)
+def test_tuning_fails_on_wrong_supply(good_tuning):
+    t, tankp, tankn, vdd = tune_waves(np.random.default_rng(23), 0.95, 10e9, (0.3, 0.3))
+    write(good_tuning / tune_name(0.85, 0.45), TUNE_NAMES, (t, tankp, tankn, vdd))
+    assert failed("tuning", good_tuning)
 
 
 def test_tuning_fails_on_dying_tune_point(good_tuning):
-    t, tankp, tankn, vdd = tune_waves(np.random.default_rng(24), [9.2e9, 9.2e9], ((0.3, 0.3), (0.3, 0.3)))
+    t, tankp, tankn, vdd = tune_waves(np.random.default_rng(24), 0.85, 9.2e9, (0.3, 0.3))
     ring = np.exp(-t / 3e-9)
-    write(good_tuning / "tune_1.dat", TUNE_NAMES, (t, vdd + (tankp - vdd) * ring, vdd + (tankn - vdd) * ring, vdd))
+    write(good_tuning / tune_name(0.85, 0.1), TUNE_NAMES, (t, vdd + (tankp - vdd) * ring, vdd + (tankn - vdd) * ring, vdd))
+    assert failed("tuning", good_tuning)
+
+
+def test_tuning_fails_on_short_run(good_tuning):
+    t, tankp, tankn, vdd = tune_waves(np.random.default_rng(26), 0.95, 10e9, (0.3, 0.3))
+    keep = t < 56e-9
+    write(good_tuning / tune_name(0.95, 0.1), TUNE_NAMES, (t[keep], tankp[keep], tankn[keep], vdd[keep]))
     assert failed("tuning", good_tuning)
 
 
