@@ -133,14 +133,14 @@ range (Design notes, "VREF against VDDD, process and temperature").
 
 After the supplies ramp from 0 in 1 us, every bias (VREF, VCT, VBIAS and its
 filter, VHOLD, VBN) is within 1% of its final value within 3.1 us at
-every corner, with EN low or high (powerup bench, CI run of 73dad1a). EN may rise
+every corner, with EN low or high (powerup bench, CI run of c77ad45). EN may rise
 4 us after the supplies; if EN is already high, the macro waits for its
 own power-up timer before it enables the pair and the rail's feed-forward.
 
 Electrical characteristics
 --------------------------
 
-Figures from the CI run of 73dad1a (``signoff run signoff/saddle_tank.toml``).
+Figures from the CI run of c77ad45 (``signoff run signoff/saddle_tank.toml``).
 "Extracted" means the whole circuit with the drawn core's own extracted netlist
 and the other blocks as schematic; "schematic" means the block's schematic
 alone or in its bench (a bench of the bias or rail with the core uses the
@@ -169,9 +169,9 @@ extracted core); "model" means the open-loop model, an estimate.
      - extracted
    * - class-B amplitude over tune and supply, single-ended peak (V)
      - 0.25 to 0.40
-     - 0.277 to 0.326
-     - 0.263 to 0.303
-     - 0.264 to 0.322
+     - 0.276 to 0.323
+     - 0.264 to 0.302
+     - 0.262 to 0.318
      - extracted
    * - class-B amplitude at 85 C, VDDD 1.08 V and VTUNE 0.1 V, 80 to 100 ns
        after EN, single-ended peak (V)
@@ -182,16 +182,16 @@ extracted core); "model" means the open-loop model, an estimate.
      - extracted
    * - tune range at both supply ends (GHz)
      - covers 9.8 to 10.2
-     - 9.563 to 10.380
-     - 9.501 to 10.313
-     - 9.632 to 10.454
+     - 9.562 to 10.387
+     - 9.497 to 10.323
+     - 9.632 to 10.449
      - extracted
-   * - pushing, 0.85 to 0.95 V (MHz/V)
+   * - pushing, 0.85 to 0.95 V, each end held, 52 to 60 ns after EN (MHz/V)
      - <= 150
-     - 141.8
-     - 191.0
-     - 28.7
-     - extracted; unmet at ss_cold
+     - 24.6
+     - 17.5
+     - 79.5
+     - extracted
    * - total power, normal operation (mW)
      - <= 4 at tt
      - 3.91
@@ -290,8 +290,10 @@ extracted core); "model" means the open-loop model, an estimate.
      - extracted
 
 The power at ff_hot (4.38 mW) is above 4 mW; the specification states power at
-typical only. Limits marked "plan" or without a specification row are the
-project's own. The sequencer's slack is 1.93 ns (setup, slow corner) and 0.12 ns
+typical only. Pushing is largest at the top of the tune range: 24.6, 17.5 and
+79.5 MHz/V at VTUNE 0.8 V at tt, ss_cold and ff_hot, so the specification's
+stretch row of 75 MHz/V is missed at ff_hot. Limits marked "plan" or without a
+specification row are the project's own. The sequencer's slack is 1.93 ns (setup, slow corner) and 0.12 ns
 (hold, fast corner) with a 5% derate, routed with no violation.
 
 Curves
@@ -300,19 +302,19 @@ Curves
 .. figure:: tuning.png
 
    Frequency against VTUNE at the three corners, each corner at both supply
-   ends (tuning bench, extracted core, CI run of 73dad1a).
+   ends (tuning bench, extracted core, CI run of c77ad45).
 
 .. figure:: top_tt.png
 
    Start-up envelope from EN at tt: tank and LO, hold released at 10 ns (top
-   bench, extracted core, CI run of 73dad1a).
+   bench, extracted core, CI run of c77ad45).
 
 .. figure:: phase_noise.png
 
    Phase-noise estimate against offset at the three corners with each term:
    Leeson's of the tank and pair, VCT, VBIAS, the gate resistors and the
    varactor-node resistors on both sides, and the pair's flicker noise (model
-   bench, CI run of 73dad1a).
+   bench, CI run of c77ad45).
 
 .. figure:: detector.png
 
@@ -394,9 +396,6 @@ Open rows
 
 signoff/pending lists what is open, with its figure:
 
-- Pushing is 191 MHz/V at ss_cold against 150: the tuning bench reads the
-  frequency while VCT still recovers from the enable load step and the supply
-  step, which the quieter varactor nodes now follow.
 - VBIAS is 1.3 mV from its final value 20 ns after a hold's release at ss_cold
   against the own row's 1 mV.
 - The detector misses 15% at ff, 85 C, VDD 0.85 V and VDDD 1.32 V (15.7%), a

@@ -188,10 +188,10 @@ time).
      - 1 (2 at ff_hot, row lo_swing_ff_low_vdd)
      - 170
      - 170
-   * - tuning (3 x 70 ns, whole circuit)
+   * - tuning (6 x 60 ns, whole circuit)
      - 1
-     - 675
-     - 675
+     - 160
+     - 965
    * - detector
      - 10 samples
      - 1
@@ -222,9 +222,10 @@ time).
      - 61
 
 The model, testmode, sequencer and flow rows are from single runs while the
-work was done (the testmode figure at ss_cold, the others at tt); the rest of
-the table is from the first cut. In the first cut: about 15 CPU minutes per
-corner; the tuning bench is three quarters of it
+work was done (the testmode figure at ss_cold, the others at tt), the tuning row
+from the CI run of c302d1c under its full load; the rest of the table is from
+the first cut. In the first cut: about 15 CPU minutes per corner; the tuning
+bench was three quarters of it
 and its longest single run, well inside signoff's 30 minute limit. The
 whole CI run (.ci/run on a clean clone, 8 cores, 2026-12-24) took 16 min 53 s
 and 57.8 CPU minutes, against the plan's 30 minutes and 200 CPU minutes.
@@ -269,6 +270,21 @@ a tenth with the machine's load and the margin to 200 is thin: a new bench
 needs a cut elsewhere. Per bench in that run (each run's wall time under the full
 load, summed, in minutes): testmode 51, tuning 29, amplitude 22, sensitivity
 17, model 15, top 11, class_b 9; the planted faults took 494 s of wall time.
+
+The tuning bench with each supply end held ("Pushing in settled class B") runs
+six 60 ns transients a corner in place of three of 70 ns. The CI run of c302d1c
+took 35 min 1 s and 207 CPU minutes (12298 s user, 105 s system), over the
+limit: tuning 51, testmode 41, amplitude 22, sensitivity 16 and top 11 minutes
+(wall times summed, as above), the model's three runs 18 CPU minutes by the
+model's own count, and the VBIAS filter bypass fault three more model runs, 16.
+That fault now aims at the vbias_noise row, a .noise of the bias block that
+takes seconds a corner. The CI run of c77ad45 (.ci/run on a clean clone with an
+empty HOME, 8 cores) took 27 min 25 s and 174 CPU minutes (10378 s user, 83 s
+system): tuning 47, testmode 34, amplitude 19, sensitivity 17, top 11,
+comparator 9, class_b 7, the model 17 CPU minutes, and the planted faults 138 s
+of wall time. The tuning run of each corner, about 15.5 minutes under the full
+load, is the longest single run, inside signoff's 30 minute limit; a machine of
+2 cores would take about 87 minutes of the 120.
 
 Simulator notes
 ---------------
@@ -900,11 +916,12 @@ ENR, and the integrator cap is 20.5 um square (0.4 pF), which moves the zero
 from about 18 to 26 MHz (both set with VREF's rework, "VREF against VDDD,
 process and temperature" below). With the varactor nodes on 2 kohm the frequency follows
 VCT's own movement high-passed at about 8 ns (about 1.6 / 1.7 / 0.7 MHz per mV
-at tt / ss_cold / ff_hot, from repeated one-point tuning runs), so the tuning
-bench's pushing figure reads VCT still moving after the enable load step and
-after the 0.1 V VDD step, not a steady supply effect. Attempts (one-point
-tuning runs at VTUNE 0.45 V unless named; run folders of the rail work, cells of
-6342d45 with one change each):
+at tt / ss_cold / ff_hot, from repeated one-point tuning runs). The attempts
+below were judged against the tuning bench of that time, which stepped VDD
+40 ns after EN and read 32 to 40 against 62 to 70 ns: its figure measured VCT
+and the gates' bias recovering after EN, not pushing ("Pushing in settled
+class B" below). Attempts (one-point tuning runs at VTUNE 0.45 V unless named;
+run folders of the rail work, cells of 6342d45 with one change each):
 
 .. list-table::
    :header-rows: 1
@@ -938,8 +955,101 @@ On a rail-only bench with the measured load, not kept: 21% more feed-forward
 25 pF more decoupling with a quarter more integrator resistance (145 MHz/V at
 ss_cold, but 42.3 degrees). With VREF 6% up the margin at ff_hot is
 45.0 degrees (CI run of a0e9517), just inside the 45 of the row: the zero cannot move
-further without a pole moved first. Pushing stays open at ss_cold
-(signoff/pending); the slow recovery after EN is the design review's DR25.
+further without a pole moved first. The slow recovery after EN is the design
+review's DR25.
+
+Pushing in settled class B
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tuning bench runs each tune point twice, with VDD held at 0.85 V and at
+0.95 V from the start, and reads both 52 to 60 ns after EN, the top bench's
+steady window; it prints each point's frequency drift between the halves of the
+window. The specification's rows still give as their reason that the bench
+steps VDD; it holds each end instead, over the same range.
+
+Pushing read in the same window of two held runs, against the window's start
+after EN (runs: a copy of the tuning deck at one tune point, 150 ns, cells of
+c302d1c), MHz/V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, VTUNE
+     - 32 ns
+     - 42 ns
+     - 52 ns
+     - 62 ns
+     - 142 ns
+   * - tt, 0.45 V
+     - 21.7
+     - 20.0
+     - 20.8
+     - 21.2
+     - 21.1
+   * - ss_cold, 0.45 V
+     - 25.2
+     - 17.4
+     - 15.5
+     - 15.3
+     - 15.8
+   * - ss_cold, 0.8 V
+     - 23.5
+     - 18.0
+     - 17.5
+     - 17.2
+     - 17.7
+   * - ff_hot, 0.45 V
+     - 57.7
+     - 57.4
+     - 61.2
+     - 60.1
+     - 60.3
+   * - ff_hot, 0.8 V
+     - 78.0
+     - 76.0
+     - 79.5
+     - 79.2
+     - 79.2
+
+From 52 ns on the reading is within 1 MHz/V of its settled value. The old
+reading is mostly the recovery: the 0.85 V run alone, 32 to 40 against 62 to
+70 ns with no step at all, reads 106 MHz/V at tt and 158 at ss_cold (VTUNE
+0.45 V) and -50 at ff_hot (VTUNE 0.8 V). A step in settled class B is no
+shorter: VDD stepped from 0.85 to 0.95 V at 70 ns, against the 0.85 V run,
+reads 31.5 MHz/V at ss_cold 22 to 30 ns after the step and 17.0 MHz/V 72 to
+80 ns after it, against 15.8 held (VTUNE 0.45 V), as VCT settles for tens of ns
+after a supply step.
+
+The tuning bench at the three corners (CI run of c302d1c; in brackets the 62 to
+70 ns window of hand runs of the same deck to 70 ns), MHz/V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - VTUNE (V)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0.1
+     - 18.9 (19.2)
+     - 14.5 (14.3)
+     - 45.1 (44.1)
+   * - 0.45
+     - 20.8 (21.2)
+     - 15.5 (15.3)
+     - 61.2 (60.1)
+   * - 0.8
+     - 24.6 (24.8)
+     - 17.5 (17.2)
+     - 79.5 (79.2)
+   * - largest drift in the window (MHz)
+     - -0.08 (-0.23)
+     - +1.50 (+0.61)
+     - -1.09 (+0.47)
+
+The row's 150 MHz/V holds at every corner; the stretch row's 75 MHz/V is missed
+at ff_hot at the top of the tune range. The tune range and the amplitudes in
+the later window move by at most 2.4 MHz and 0.8%.
 
 VREF against VDDD, process and temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1050,13 +1160,13 @@ higher VCT at ff_hot also draws more of the class-B current through the rail's l
 the class-B margin to 44.2 degrees. A slower integrator alone (cap 20 to
 20.5 um square, zero about 26 MHz) gave 50.7 / 46.8 / 45.9 degrees at tt /
 ss_cold / ff_hot (signoff sim rail), but the tuning bench's pushing figure at
-tt, which reads VCT's recovery after EN, rose from 135 to 150 MHz/V at VTUNE
+tt, which then read VCT's recovery after EN, rose from 135 to 150 MHz/V at VTUNE
 0.45 V (hand runs of the tuning deck at that one tune point). With 7% less
 feed-forward as well (28 to 26 uA, 1.3 mA through the pass device at tt) the
 same runs read 142.5 MHz/V. In the CI run of 73dad1a, with the whole-circuit
 benches at 2 ps steps, the margins are 50.0 / 46.0 / 45.4 degrees at tt /
-ss_cold / ff_hot, pushing reads 141.8 MHz/V at tt and settling 28.9 ns at
-ff_hot against 30. The VREF branch's own noise raises the model's VCT term at
+ss_cold / ff_hot, that figure 141.8 MHz/V at tt and settling 28.9 ns at ff_hot
+against 30. The VREF branch's own noise raises the model's VCT term at
 tt from -119.2 to -117.8 dBc/Hz (-115.4 and -119.8 at ss_cold and ff_hot); the
 total is -102.4 / -101.5 / -102.7 dBc/Hz, as before within 0.3 dB.
 
@@ -1373,7 +1483,7 @@ Revision 3:
    * - pushing 231 / 158 / 140 MHz/V on the revision-3 cells
      - the frequency now follows VCT's movement after the enable step and the
        VDD step, which the old 0.9 Mohm varactor bias hid
-     - integrator zero 18 to 27 MHz: tt and ff_hot met; ss_cold open
+     - integrator zero 18 to 27 MHz, kept
    * - shunt on VCT cut off by the amplifier's output (trial)
      - it stays on in the DC state of the startup bench
      - not kept
@@ -1434,3 +1544,12 @@ After revision 3 (VREF against VDDD, process and temperature):
    * - CI at 229 CPU minutes with the class_b bench
      - every whole-circuit bench at 1 ps steps
      - tuning, sensitivity, top, amplitude and class_b at 2 ps
+   * - pushing 191 MHz/V at ss_cold (CI run of 73dad1a)
+     - the tuning bench stepped VDD 40 ns after EN and read 32 to 40 against
+       62 to 70 ns, while VCT and the gates' bias still recovered from EN
+     - each supply end held for the whole run, both read 52 to 60 ns after
+       EN: 17.5 MHz/V at ss_cold
+   * - CI at 207 CPU minutes with the held tuning bench
+     - six 60 ns tuning runs a corner in place of three of 70 ns
+     - VBIAS filter bypass fault aimed at the vbias_noise row in place of
+       the model: 174 CPU minutes

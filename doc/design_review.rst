@@ -52,8 +52,7 @@ Plan review
    * - DR5
      - serious
      - test-mode transient and CI time over the 30 minute run limit
-     - one 170 ns test-mode transient, VDD stepped inside each tuning
-       transient, CPU time measured per bench
+     - one 170 ns test-mode transient, CPU time measured per bench
      - CPU table in Design notes (built); CI time of the whole run (built)
    * - DR6
      - serious
@@ -284,3 +283,9 @@ After revision 3
      - the datasheet claims the 90% reach within 30 ns; 10% for a first
        enable without mismatch
      - not run here
+   * - DR30
+     - serious
+     - the tuning bench's pushing read VCT's recovery after EN (191 MHz/V
+       at ss_cold), not the supply
+     - each supply end held for the whole run, both read 52 to 60 ns after EN
+     - tuning bench, pushing row (built)
