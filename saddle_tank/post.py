@@ -34,6 +34,13 @@ def load(run, name, ncols, stop):
     return data
 
 
+def window_edges(t, x, w, what):
+    """Crossings of x over whole cycles inside the mask w, at least HALF_CYCLES of them."""
+    edges = cycle_edges(t[w], x[w])
+    need(edges, HALF_CYCLES, what)
+    return edges
+
+
 def top(run):
     """Figures of the top bench: settling, release, LO swing, tank amplitude, frequency."""
     t, tankp, tankn, outp, outn = load(run, "top.dat", 5, TOP_STOP)
@@ -54,8 +61,7 @@ def top(run):
     lo = lo_peaks.mean()
     if lo_peaks.min() < 0.8 * lo:
         raise MeasureError(f"lo: smallest peak {lo_peaks.min():.4g} V is over 20% below the mean {lo:.4g} V")
-    edges = cycle_edges(t[w], tank[w])
-    need(edges, HALF_CYCLES, "tank frequency")
+    edges = window_edges(t, tank, w, "tank frequency")
     return {
         "settle_ns": settle * 1e9,
         "lo_swing_v": lo,
@@ -78,15 +84,10 @@ def tune_point(run, supply, tune):
     _, peaks = envelope(t[w], tank[w])
     if peaks.size == 0 or peaks.min() < STEADY * peaks.mean():
         raise MeasureError(f"{name}: envelope not steady, no class-B frequency")
-    edges = cycle_edges(t[w], tank[w])
-    need(edges, HALF_CYCLES, name)
+    edges = window_edges(t, tank, w, name)
     sides = side_amplitude(t[w], tankp[w], edges), side_amplitude(t[w], tankn[w], edges)
-    halves = []
-    for lo, hi in ((a, (a + b) / 2), ((a + b) / 2, b)):
-        h = (t >= lo) & (t <= hi)
-        half_edges = cycle_edges(t[h], tank[h])
-        need(half_edges, HALF_CYCLES, f"{name}, half window")
-        halves.append(frequency(half_edges))
+    halves = [frequency(window_edges(t, tank, (t >= lo) & (t <= hi), f"{name}, half window"))
+              for lo, hi in ((a, (a + b) / 2), ((a + b) / 2, b))]
     freq, drift = frequency(edges), halves[1] - halves[0]
     print(f"{name}: {freq * 1e-9:.6f} GHz, drift {drift * 1e-6:+.2f} MHz over the window, "
           f"sides {max(sides):.4f} and {min(sides):.4f} V", file=sys.stderr)
@@ -127,8 +128,7 @@ def tuning(run):
 def class_b_half(t, tankp, tankn, vct, a, b):
     """Lower side amplitude, mean VCT and frequency from a to b."""
     w = (t >= a) & (t <= b)
-    edges = cycle_edges(t[w], (tankp - tankn)[w])
-    need(edges, HALF_CYCLES, f"class B {a * 1e9:.0f} to {b * 1e9:.0f} ns")
+    edges = window_edges(t, tankp - tankn, w, f"class B {a * 1e9:.0f} to {b * 1e9:.0f} ns")
     amp = min(side_amplitude(t[w], tankp[w], edges), side_amplitude(t[w], tankn[w], edges))
     return amp, average(t, vct, a, b), frequency(edges)
 
