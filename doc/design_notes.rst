@@ -284,7 +284,10 @@ system): tuning 47, testmode 34, amplitude 19, sensitivity 17, top 11,
 comparator 9, class_b 7, the model 17 CPU minutes, and the planted faults 138 s
 of wall time. The tuning run of each corner, about 15.5 minutes under the full
 load, is the longest single run, inside signoff's 30 minute limit; a machine of
-2 cores would take about 87 minutes of the 120.
+2 cores would take about 87 minutes of the 120. The same benches in the CI run
+of 0cb36a4 (a change of the post scripts only, figures the same) took 30 min
+11 s and 192 CPU minutes (11453 s user, 92 s system): the margin to 200 is
+again thin, and a new bench still needs a cut elsewhere.
 
 Simulator notes
 ---------------
