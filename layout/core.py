@@ -81,9 +81,10 @@ def draw_side(cell):
     """Left half in top-cell coordinates; the right half is its mirror image."""
     # coupling cap (TANKP / v1) and gate dc block (TANKP / g2)
     place(cell, "cmim", -53.6, 0.0, w="48u", l="48u")
-    place(cell, "cmim", -24.0, -21.6, w="20u", l="20u")
+    # bottom plates of both caps are wide metal 5: 0.7 um apart, over the 0.6 of M5.f
+    place(cell, "cmim", -24.0, -21.9, w="20u", l="20u")
     # tank exits at both ends of the pair, to the cap plates on top metal 1
-    for m5, top, zone in (((-3.0, -0.6, -0.6, 2.2), (-6.0, -3.0, -0.82, 2.2), (-2.9, -0.5, -1.24, 1.78)),
+    for m5, top, zone in (((-3.0, -0.6, -0.6, 2.2), (-6.0, -3.3, -0.82, 2.2), (-2.9, -0.5, -1.24, 1.78)),
                           ((-3.0, 45.0, -0.6, 47.6), (-6.0, 44.8, -0.82, 48.0), (-2.9, 45.22, -1.24, 47.5))):
         box(cell, "Metal5", *m5)
         box(cell, "TopMetal1", *top)

@@ -79,8 +79,12 @@ def wide_space(dbu, region, spec, wide_um, space_um, run_um):
     metal = region(spec)
     half = round(wide_um / 2 / dbu) + 1
     wide = metal.sized(-half).sized(half).and_(metal)
-    return metal.separation_check(wide, round(space_um / dbu), False, db.Metrics.Euclidian,
-                                  None, round(run_um / dbu) + 1, None)
+    space, run = round(space_um / dbu), round(run_um / dbu) + 1
+    # klayout's two-layer check drops the metal edges that lie on the wide layer, so two wide lines
+    # facing each other are seen only by the wide layer's own space check
+    narrow_to_wide = metal.separation_check(wide, space, False, db.Metrics.Euclidian, None, run, None)
+    wide_to_wide = wide.space_check(space, False, db.Metrics.Euclidian, None, run, None)
+    return narrow_to_wide + wide_to_wide
 
 
 def measure(path, top):

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 import rules  # noqa: E402
 
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
-METAL1, METAL2, TOPMETAL2 = (8, 0), (10, 0), (134, 0)
+METAL1, METAL2, METAL5, TOPMETAL2 = (8, 0), (10, 0), (67, 0), (134, 0)
 
 
 def gds(path, boxes, top="TOP"):
@@ -71,6 +71,15 @@ def test_metal1_beside_wide_line(tmp_path, gap, run, expected):
 def test_metal1_narrow_lines_keep_minimum_space(tmp_path):
     lines = [(METAL1, 0, 0, 0.3, 5), (METAL1, 0.48, 0, 0.78, 5)]
     assert counts(gds(tmp_path / "a.gds", lines))["wide_space_violations"] == 0
+
+
+@pytest.mark.parametrize("gap, run, expected", [(0.4, 20, 1), (0.7, 20, 0), (0.4, 9, 0)])
+def test_two_wide_metal5_plates(tmp_path, gap, run, expected):
+    # both lines wide: klayout's two-layer check alone misses this pair
+    plates = [(METAL5, 0, 0, 21, 21), (METAL5, 21 - run, 21 + gap, 70, 70)]
+    result = counts(gds(tmp_path / "a.gds", plates))
+    assert result["metal5_w10_violations"] == expected
+    assert result["wide_space_violations"] == expected
 
 
 @pytest.mark.parametrize("gap, expected", [(0.23, 1), (0.25, 0)])
