@@ -133,14 +133,14 @@ range (Design notes, "VREF against VDDD, process and temperature").
 
 After the supplies ramp from 0 in 1 us, every bias (VREF, VCT, VBIAS and its
 filter, VHOLD, VBN) is within 1% of its final value within 3.1 us at
-every corner, with EN low or high (powerup bench, CI run of c77ad45). EN may rise
+every corner, with EN low or high (powerup bench, CI run of 0e8f94c). EN may rise
 4 us after the supplies; if EN is already high, the macro waits for its
 own power-up timer before it enables the pair and the rail's feed-forward.
 
 Electrical characteristics
 --------------------------
 
-Figures from the CI run of c77ad45 (``signoff run signoff/saddle_tank.toml``).
+Figures from the CI run of 0e8f94c (``signoff run signoff/saddle_tank.toml``).
 "Extracted" means the whole circuit with the drawn core's own extracted netlist
 and the other blocks as schematic; "schematic" means the block's schematic
 alone or in its bench (a bench of the bias or rail with the core uses the
@@ -164,7 +164,7 @@ extracted core); "model" means the open-loop model, an estimate.
    * - settling from EN, within 10%, first enable, no mismatch (ns)
      - <= 30
      - 16.3
-     - 16.8
+     - 16.7
      - 28.9
      - extracted
    * - class-B amplitude over tune and supply, single-ended peak (V)
@@ -183,14 +183,14 @@ extracted core); "model" means the open-loop model, an estimate.
    * - tune range at both supply ends (GHz)
      - covers 9.8 to 10.2
      - 9.562 to 10.387
-     - 9.497 to 10.323
-     - 9.632 to 10.449
+     - 9.496 to 10.322
+     - 9.632 to 10.448
      - extracted
    * - pushing, 0.85 to 0.95 V, each end held, 52 to 60 ns after EN (MHz/V)
      - <= 150
      - 24.6
-     - 17.5
-     - 79.5
+     - 17.4
+     - 79.4
      - extracted
    * - total power, normal operation (mW)
      - <= 4 at tt
@@ -218,14 +218,14 @@ extracted core); "model" means the open-loop model, an estimate.
      - model, estimate
    * - loaded Q
      -
-     - 6.91
-     - 7.10
-     - 6.78
+     - 6.89
+     - 7.08
+     - 6.77
      - model
    * - start-up margin at the hold level (dB)
      -
      - 5.2
-     - 5.5
+     - 5.4
      - 4.6
      - model
    * - model amplitude against the transient (%)
@@ -290,8 +290,8 @@ extracted core); "model" means the open-loop model, an estimate.
      - extracted
 
 The power at ff_hot (4.38 mW) is above 4 mW; the specification states power at
-typical only. Pushing is largest at the top of the tune range: 24.6, 17.5 and
-79.5 MHz/V at VTUNE 0.8 V at tt, ss_cold and ff_hot, so the specification's
+typical only. Pushing is largest at the top of the tune range: 24.6, 17.4 and
+79.4 MHz/V at VTUNE 0.8 V at tt, ss_cold and ff_hot, so the specification's
 stretch row of 75 MHz/V is missed at ff_hot. Limits marked "plan" or without a
 specification row are the project's own. The sequencer's slack is 1.93 ns (setup, slow corner) and 0.12 ns
 (hold, fast corner) with a 5% derate, routed with no violation.
@@ -302,19 +302,19 @@ Curves
 .. figure:: tuning.png
 
    Frequency against VTUNE at the three corners, each corner at both supply
-   ends (tuning bench, extracted core, CI run of c77ad45).
+   ends (tuning bench, extracted core, CI run of 0e8f94c).
 
 .. figure:: top_tt.png
 
    Start-up envelope from EN at tt: tank and LO, hold released at 10 ns (top
-   bench, extracted core, CI run of c77ad45).
+   bench, extracted core, CI run of 0e8f94c).
 
 .. figure:: phase_noise.png
 
    Phase-noise estimate against offset at the three corners with each term:
    Leeson's of the tank and pair, VCT, VBIAS, the gate resistors and the
    varactor-node resistors on both sides, and the pair's flicker noise (model
-   bench, CI run of c77ad45).
+   bench, CI run of 0e8f94c).
 
 .. figure:: detector.png
 

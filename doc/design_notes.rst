@@ -287,7 +287,11 @@ load, is the longest single run, inside signoff's 30 minute limit; a machine of
 2 cores would take about 87 minutes of the 120. The same benches in the CI run
 of 0cb36a4 (a change of the post scripts only, figures the same) took 30 min
 11 s and 192 CPU minutes (11453 s user, 92 s system): the margin to 200 is
-again thin, and a new bench still needs a cut elsewhere.
+again thin, and a new bench still needs a cut elsewhere. The CI run of
+0e8f94c (the drawn core's dc block moved, one more planted fault, which
+rebuilds the GDS and counts its shapes in seconds) took 31 min 41 s and 196
+CPU minutes (11694 s user, 95 s system), the planted faults 201 s of wall
+time; the same benches have taken 174 to 196 CPU minutes from run to run.
 
 Simulator notes
 ---------------
@@ -445,13 +449,21 @@ Drawn core
 ----------
 
 The core is drawn by layout/core.py (108.4 by 92.8 um, 10,060 um2, doc/core_layout.png),
-DRC clean with the kit's decks and LVS matched (run: signoff run signoff/core.toml).
-Magic finds 479 fF, of which 227 fF lie inside the svaricaps (Magic does not
+DRC clean with the kit's decks and LVS matched (run: signoff run
+signoff/core.toml). The kit's deck, in KLayout 0.30.8 and 0.30.12 here, does not
+see two wide lines facing each other under its width-dependent spacing rules
+(M1.e to M5.f): its check of metal against its own wide part drops the metal
+edges that lie on the wide part. layout/rules.py adds the wide part's own space
+check (row core_wide_space, 0 violations in the CI run of 0e8f94c), and the two
+caps' bottom plates, both wide Metal5, are drawn 0.7 um apart against the 0.6 um
+of M5.f; a planted fault that puts them 0.4 um apart is caught by that row.
+Magic finds 435.6 fF, of which 227.3 fF lie inside the svaricaps (Magic does not
 know the device and sees its gate-to-gate and gate-to-well capacitance as
-wiring) and 45 fF on the rhigh bodies; both are in the kit's models already.
-layout/extract.py keeps the other 207 fF on the schematic's nets and checks
-that the four parts add up to Magic's total. signoff's pex refuses a netlist
-under half of Magic's total, so the whole-circuit configuration simulates this
+wiring) and 2.2 fF on the rhigh bodies; both are in the kit's models already.
+layout/extract.py keeps the other 206.1 fF on the schematic's nets and checks
+that these three and the capacitance within one net add up to Magic's total
+(make layout, 0e8f94c). signoff's pex refuses a netlist under half of Magic's
+total, so the whole-circuit configuration simulates this
 netlist as the core (signoff/pending). The drawn wiring put about 22 fF on each
 tank node (10 fF estimated), 19 fF on each gate (3 fF estimated) and 27 fF on
 each varactor node, mostly the coupling caps' Metal5 plates, and lowered the
@@ -1354,6 +1366,11 @@ Revision 2:
    * - own extraction refused by signoff's pex
      - Magic counts the svaricap's and rhigh's own capacitance as wiring
      - stands open as a tool row; whole circuit simulates the own extraction
+   * - the two caps' Metal5 bottom plates 0.4 um apart over 19.6 um (M5.f
+       0.6 um), passed by the kit's deck and the own check
+     - KLayout's check of metal against its wide part drops edges on the wide
+       part, so two wide lines were never paired
+     - own check adds the wide part's space check; dc block 0.3 um lower
    * - amplitude bench not steady by 36 ns in 5 of 10 mismatch samples
      - VCT still settling
      - bench runs 48 ns, window 40 to 48 ns

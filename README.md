@@ -45,19 +45,19 @@ Ports beside the architecture's lists: the bias block has VDDD (its reference an
 
 ## Results
 
-Figures from the CI run of c77ad45 (`.ci/run` on a clean clone with an empty HOME, 2026-12-26; `signoff run signoff/saddle_tank.toml`, table in build/signoff/saddle_tank/spec/table.md). The core in every whole-circuit and core bench is the drawn core's own extracted netlist (build/extracted/core.spice, devices as drawn and Magic's wiring capacitance); signoff's report calls it the schematic because its own pex refuses that netlist (signoff/pending). The other blocks are schematic. Phase noise, loaded Q and start-up margin come from the model and are estimates. The limits are the specification's; rows marked "own" are the project's own.
+Figures from the CI run of 0e8f94c (`.ci/run` on a clean clone with an empty HOME, 2026-12-26; `signoff run signoff/saddle_tank.toml`, table in build/signoff/saddle_tank/spec/table.md). The core in every whole-circuit and core bench is the drawn core's own extracted netlist (build/extracted/core.spice, devices as drawn and Magic's wiring capacitance); signoff's report calls it the schematic because its own pex refuses that netlist (signoff/pending). The other blocks are schematic. Phase noise, loaded Q and start-up margin come from the model and are estimates. The limits are the specification's; rows marked "own" are the project's own.
 
 | row | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | function_typical | LO swing, V diff peak | >= 0.3 | 0.470 | | | met |
 | function_corners | LO swing, V diff peak | >= 0.3 | 0.470 | 0.378 | 0.495 | met |
-| settling | ns from EN, within 10%, first enable, no mismatch | <= 30 | 16.3 | 16.8 | 28.9 | met |
+| settling | ns from EN, within 10%, first enable, no mismatch | <= 30 | 16.3 | 16.7 | 28.9 | met |
 | amplitude_low | V single-ended | >= 0.25 | 0.276 | 0.264 | 0.262 | met |
 | amplitude_high | V single-ended | <= 0.40 | 0.323 | 0.302 | 0.318 | met |
-| tune_bottom | GHz | <= 9.8 | 9.562 | 9.497 | 9.632 | met |
-| tune_top | GHz | >= 10.2 | 10.387 | 10.323 | 10.449 | met |
-| pushing | MHz/V, each supply end held, 52 to 60 ns after EN | <= 150 | 24.6 | 17.5 | 79.5 | met |
-| pushing_stretch | MHz/V | <= 75 (stretch) | 24.6 | 17.5 | 79.5 | missed at ff_hot (VTUNE 0.8 V) |
+| tune_bottom | GHz | <= 9.8 | 9.562 | 9.496 | 9.632 | met |
+| tune_top | GHz | >= 10.2 | 10.387 | 10.322 | 10.448 | met |
+| pushing | MHz/V, each supply end held, 52 to 60 ns after EN | <= 150 | 24.6 | 17.4 | 79.4 | met |
+| pushing_stretch | MHz/V | <= 75 (stretch) | 24.6 | 17.4 | 79.4 | missed at ff_hot (VTUNE 0.8 V) |
 | power | mW, all supplies | <= 4 (tt) | 3.91 | | | met |
 | detector_tracking | %, worst of 10 samples | <= 15 | 7.7 | 6.8 | 9.5 | met |
 | phase_noise | dBc/Hz at 1 MHz, model estimate | <= -98 | -102.4 | -101.5 | -102.7 | met |
@@ -70,7 +70,7 @@ Figures from the CI run of c77ad45 (`.ci/run` on a clean clone with an empty HOM
 | sequencer_setup, sequencer_hold | ns, slow / fast corner, 5% derate | >= 0 | 1.929 / 0.123 | | | met |
 | sequencer_routing | violations | 0 | 0 | | | met |
 | core_tune_top (core configuration) | GHz | >= 10.2 | | | | open: tool, see the stand-in below |
-| core_tune_top_extracted (own stand-in) | GHz | >= 10.2 | 10.429 | 10.379 | 10.492 | met |
+| core_tune_top_extracted (own stand-in) | GHz | >= 10.2 | 10.428 | 10.378 | 10.491 | met |
 | amplitude_low_hot_low_vddd (own) | V single-ended, VTUNE 0.1 V, 85 C, VDDD 1.08 V, VCT settled | >= 0.25 | 0.266 | | 0.258 | met |
 | amplitude_mismatch (own) | V, 10 samples at tt | 0.25 to 0.40 | 0.302 to 0.332 | | | met |
 | lo_swing_ff_low_vdd (own) | V at VDD 0.85 V | >= 0.3 | | | 0.477 | met |
@@ -88,9 +88,9 @@ Figures from the CI run of c77ad45 (`.ci/run` on a clean clone with an empty HOM
 | comparator_decisions, comparator_mismatch (own) | wrong decisions | 0 | 0 (and 10 samples) | 0 | 0 | met |
 | core_lu_b, core_wide_space (own) | violations on the drawn core | 0 | 0, 0 | | | met |
 
-Phase-noise terms of the model at 1 MHz (dBc/Hz, tt / ss_cold / ff_hot, same run): Leeson -106.5 / -106.7 / -105.9, VCT -117.8 / -115.4 / -119.8, VBIAS -114.9 / -110.2 / -114.2, gate resistors -108.7 / -107.3 / -110.2, varactor-node resistors -108.8 / -108.5 / -109.8, pair flicker -114.6 / -114.5 / -114.6.
+Phase-noise terms of the model at 1 MHz (dBc/Hz, tt / ss_cold / ff_hot, same run): Leeson -106.5 / -106.7 / -105.9, VCT -117.9 / -115.4 / -119.8, VBIAS -114.9 / -110.2 / -114.2, gate resistors -108.7 / -107.3 / -110.2, varactor-node resistors -108.8 / -108.5 / -109.8, pair flicker -114.6 / -114.5 / -114.6.
 
-Planted faults, each caught in the same run: the buffer coupling slip (circuit, function_typical 0.087 V), the sequencer's synchronous reset (logic, 95 failed checks) and the VBIAS filter's bypass left on in class B (circuit, vbias_noise 36.9 / 25.2 / 42.9 nV/rtHz at tt / ss_cold / ff_hot; until c302d1c it was aimed at the model, three model runs of about 16 CPU minutes, and read phase_noise -90.8 / -93.1 / -90.1 dBc/Hz in the CI run of 73dad1a). The reference filter slip, aimed at phase noise while VCT was its largest term, failed the row at two corners only once the varactor nodes were held (-99.0 dBc/Hz at tt, -93.6 at ss_cold, CI run of a0e9517) and was retired for its three model runs of CPU time. The drawn core (`signoff run signoff/core.toml`): DRC clean with the kit's decks, LVS matched, the planted layout fault caught by LVS; 108.4 by 92.8 um. Other figures of the CI run: mid-tune frequency 10.04 GHz at tt, VCT 0.413 V at tt in class B, release amplitude 0.14 V differential at tt and 0.008 V at ss_cold (class B grows from it within the settling row), peak drain voltage of the pair 0.79 V (ff_hot), loaded Q 6.8 to 7.1 and start-up margin 4.6 to 5.5 dB (model). The whole-circuit benches run at 2 ps steps, which read frequencies about 0.4% and amplitudes 0.6 to 1% under 1 ps steps (Design notes, "CPU time at ss_cold"). The operating-point characterisation, the rail's loop, phase noise, the crossing runs and each design failure are in the Design notes.
+Planted faults, each caught in the same run: the buffer coupling slip (circuit, function_typical 0.087 V), the sequencer's synchronous reset (logic, 95 failed checks), the dc block's Metal5 plate 0.4 um from the coupling cap's (layout, core_wide_space 2 violations) and the VBIAS filter's bypass left on in class B (circuit, vbias_noise 36.9 / 25.2 / 42.9 nV/rtHz at tt / ss_cold / ff_hot; until c302d1c it was aimed at the model, three model runs of about 16 CPU minutes, and read phase_noise -90.8 / -93.1 / -90.1 dBc/Hz in the CI run of 73dad1a). The reference filter slip, aimed at phase noise while VCT was its largest term, failed the row at two corners only once the varactor nodes were held (-99.0 dBc/Hz at tt, -93.6 at ss_cold, CI run of a0e9517) and was retired for its three model runs of CPU time. The drawn core (`signoff run signoff/core.toml`): DRC clean with the kit's decks and the own wide-space check (the kit's deck does not pair two wide lines; Design notes, "Drawn core"), LVS matched, the planted gate-strap fault caught by LVS; 108.4 by 92.8 um. Other figures of the CI run: mid-tune frequency 10.04 GHz at tt, VCT 0.413 V at tt in class B, release amplitude 0.14 V differential at tt and 0.008 V at ss_cold (class B grows from it within the settling row), peak drain voltage of the pair 0.79 V (ff_hot), loaded Q 6.8 to 7.1 and start-up margin 4.6 to 5.4 dB (model). The whole-circuit benches run at 2 ps steps, which read frequencies about 0.4% and amplitudes 0.6 to 1% under 1 ps steps (Design notes, "CPU time at ss_cold"). The operating-point characterisation, the rail's loop, phase noise, the crossing runs and each design failure are in the Design notes.
 
 ![layout of the core](doc/core_layout.png)
 ![start-up at tt](doc/top_tt.png)
@@ -99,7 +99,7 @@ Planted faults, each caught in the same run: the buffer coupling slip (circuit, 
 
 doc/core_layout.png is generated by layout/plot.py (`make layout`), the others by doc/plots.py from the CI run's top, tuning, detector and model runs.
 
-CPU: the whole CI run of c77ad45 took 27 min 25 s on 8 cores and 174 CPU minutes, both configurations and the planted faults included, against a limit of 200; the CI run of 0cb36a4, with the same benches and figures, took 30 min 11 s and 192 CPU minutes, so the margin is thin (Design notes, "CPU time at ss_cold").
+CPU: the whole CI run of c77ad45 took 27 min 25 s on 8 cores and 174 CPU minutes, both configurations and the planted faults included, against a limit of 200; the CI run of 0cb36a4, with the same benches and figures, took 30 min 11 s and 192 CPU minutes, and the CI run of 0e8f94c, with one more planted fault of seconds, 31 min 41 s and 196 CPU minutes, so the margin is thin (Design notes, "CPU time at ss_cold").
 
 ## Use
 
